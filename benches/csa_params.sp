@@ -1,0 +1,32 @@
+CSA step, rise and decay for the channel model
+.param cdet=5p
+.param charge_fc=10
+
+* REFERENCE AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+Rref iref 0 1G
+Cref iref 0 1p
+Xbias iref ibcsa irst iu vcm va vsp vsn vr vth vdd 0 bias
+XMdac iu iu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CSA WITH DETECTOR AND SHAPER INPUT LOAD
+Xcsa in x ibcsa irst 0 0 vdd 0 csa
+Cdet in 0 {cdet}
+Rdet in 0 100G
+XCa x 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+
+* CHARGE
+* Electrons at 20 us, 20 ns base with 5 ns edges, as in the channel benches.
+Iq in det_return pwl(0 0 20u 0 20.005u {charge_fc*66.667n} 20.015u {charge_fc*66.667n} 20.02u 0)
+Vq det_return 0 0
+
+.control
+set num_threads=1
+save x i(vq)
+tran 1n 28u 10u 5n
+set wr_singlescale
+set wr_vecnames
+wrdata csa.dat v(x) i(vq)
+.endc
+.end

@@ -1,0 +1,84 @@
+// Self-checking testbench of the calibration search against a replica of known target code.
+
+`timescale 1ns / 1ps
+
+module cal_fsm_tb;
+
+    localparam int BITS = 6;
+    localparam real PERIOD = 500.0;
+
+    logic clk = 1'b0;
+    logic rst_n;                       // unknown until power-up reset
+    logic q;
+    logic [BITS-1:0] code;
+    logic rep_rst, cmp_clk, csa_rst, csa_pre, cal_done;
+
+    int target;
+    int cases = 0;
+    int failures = 0;
+    int x_outputs = 0;
+    int cycles;
+    int integrate;
+
+    cal_fsm dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // REPLICA
+    // The replica ends above vth when the trial code gives more current than the target.
+    always_ff @(posedge cmp_clk) q <= (code > target);
+
+    task automatic check_known(string when);
+        if ((^{code, rep_rst, cmp_clk, csa_rst, csa_pre, cal_done}) === 1'bx) begin
+            x_outputs++;
+            $display("unknown output %s: code=%b rep_rst=%b cmp_clk=%b csa_rst=%b csa_pre=%b cal_done=%b",
+                     when, code, rep_rst, cmp_clk, csa_rst, csa_pre, cal_done);
+        end
+    endtask
+
+    task automatic fail(string what);
+        failures++;
+        $display("FAIL target %0d: %s", target, what);
+    endtask
+
+    // RESET
+    initial begin
+        q = 1'b0;
+        #1 rst_n = 1'b0;
+        #1 check_known("in reset before any clock");
+        for (target = 0; target < 64; target++) begin
+            rst_n = 1'b0;
+            #(PERIOD * 1.3);
+            check_known("in reset");
+            if (!csa_rst || !csa_pre || !rep_rst || cal_done || cmp_clk) fail("reset levels");
+            @(negedge clk) rst_n = 1'b1;
+
+            // SEARCH
+            cycles = 0;
+            integrate = 0;
+            while (!cal_done && cycles < 80) begin
+                @(posedge clk);
+                #1;
+                cycles++;
+                check_known("during the search");
+                if (!rep_rst) integrate++;
+                if (cycles <= 1 && !csa_pre) fail("precharge released early");
+                if (cycles > 2 && csa_pre) fail("precharge held too long");
+                if (!cal_done && !csa_rst) fail("preset released before done");
+            end
+            cases++;
+            if (!cal_done) fail("never done");
+            if (cycles > 64) fail($sformatf("%0d cycles", cycles));
+            if (code != target) fail($sformatf("code %0d", code));
+            if (integrate != BITS * (6 + 1)) fail($sformatf("%0d cycles with the integrator free", integrate));
+            repeat (3) @(posedge clk);
+            #1;
+            if (code != target || !cal_done || csa_rst || cmp_clk || !rep_rst) fail("state after done");
+        end
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $display("x_outputs = %0d", x_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and worked from the requirements and the plan alone. A second review added
+two start-up and calibration cases. Every case below was shown with numbers
+for the plan. The table keeps the failing case, how severe it was, what was
+changed, and which bench or run now covers it. Where a run has not been made
+yet, the row in ``signoff/pending`` says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. At 60 fC node A steps 0.28 V and V1, V2 settle at that step
+       because C2 blocks DC. A weak-inversion pair at 5 uS is linear only to
+       about 20 mV, giving the 60 fC peak at half of linear.
+     - blocks inl, main_function
+     - Unit OTA with gm proportional to ib and linear within 1% over
+       +-0.2 V (ib/gm near 1 V) by a linearised input, never by a
+       resistor. A rests at va = vcm - 0.14 V.
+     - ``ota`` bench (gm_lin_pct), ``inl`` bench at every corner
+   * - R2. The replica's vs of 0.12 V needs the whole tail of a
+       weak-inversion pair, so the search sets gm 1.31 times too high,
+       by a ratio that moves with temperature.
+     - blocks peaking_time
+     - vs = 0.15 V, at most 0.2 of the linearised OTA's ib/gm.
+     - ``replica`` bench (gm_ratio_err_pct) at 0, 27 and 85 C;
+       ``main`` and ``pulse``
+   * - R3. The MIM edge term gives an 82 fF square +14.8/-13.6% over
+       corners, which alone leaves 2.79 mV/fC at slow_hot.
+     - blocks gain
+     - Cf from two 164 fF squares in series, gain centred at 3.26 mV/fC,
+       other terms within +-1.8% together.
+     - ``main`` gain at every corner
+   * - R4. A capacitance simulator with M = 8 puts gm/100 of output
+       conductance on V2, so the DC zero leaves and the output holds 19 to
+       36% of the peak for milliseconds.
+     - risks peaking_time, gain, inl, psrr
+     - M = 2 with more MIM, cascoded OTA outputs with gm ro of 3000 or more.
+     - ``step`` bench (residue_pct), ``psrr``
+   * - R5. A separate gain stage after the ladder cannot drive its pole
+       linearly on 20 uA, and its noise reaches the output unfiltered.
+     - blocks inl, risks enc
+     - The gain of 2 is the ladder's output section (gm8 two units,
+       gm9 one unit terminating the output node).
+     - ``inl``, ``noise``, ``stab`` (gain_pm_deg)
+   * - R6. A fixed-gate gigaohm PMOS on node A turns on 4000 times harder
+       when A rises 0.28 V, so A discharges within microseconds.
+     - blocks inl, gain
+     - Tracking-gate PMOS for A, as in the CSA reset.
+     - ``inl``
+   * - R7. The preset switch shorts Cf, the CSA loop then crosses at 13 to
+       30 MHz with negative phase margin and X rings during calibration.
+     - risks main_function, peaking_time
+     - At least 10 MOhm in series with the preset switch.
+     - ``stab`` (csa_preset_pm_deg at 2 and 10 pF), ``main`` (x_cal_pp_mv)
+   * - R8. The tau target had the wrong sign and one-sided terms were
+       budgeted as zero-mean, so the peaking time reached 1.93 us at tt.
+     - risks peaking_time
+     - Crep/C_unit set from a channel run at tt, half a DAC unit more for the
+       ladder so the search rounds, replica gm ro of 3000 or more.
+     - ``main`` and ``pulse``; the logic bench checks the search result
+   * - R9. The ladder's OTAs give about 350 e- and a capacitance simulator
+       with gm4/gm7 = 8 returns gm7's noise multiplied, near 900 e- in all.
+     - blocks enc
+     - M at most 2, CSA at 40 uA, .noise from 10 Hz.
+     - ``noise`` at slow_hot
+   * - m1. One transient with eight INL pulses stacks 2.6 V on X.
+     - minor
+     - Eight short transients after one calibration.
+     - ``inl`` bench
+   * - m2. At ss, 1.62 V and cap low, X reaches about 1.35 V at 60 fC.
+     - minor
+     - Watched in the crossing runs.
+     - crossing runs (pending)
+   * - S1. At 10 pF and slow_cold the input node charges only through the
+       10 MOhm preset path (116 us), so it is still near 0.31 V when the
+       preset ends and X stays at the rail for about 90 ms.
+     - blocks startup and main_function at 10 pF
+     - A precharge switch pulls the input to a replica of the input
+       device's VGS while ``csa_pre`` is high (through reset and the first
+       two cycles), ahead of the 10 MOhm preset.
+     - start-up run of the CSA at 10 pF; startup and main_function
+       rows at 10 pF (pending)
+   * - S2. A 1 mV replica offset needs the pair and mirrors of a 1 V ib/gm
+       OTA to match to 0.2%. Three realistic contributors give about 6 mV,
+       or 4% of the peaking time at 1.5 sigma.
+     - blocks peaking_time_mismatch
+     - Not fixed yet. Auto-zero of the replica OTA on a series capacitor
+       before the search, using spare cycles of the search, is the planned
+       fix.
+     - ``pulse`` with 10 samples (pending)

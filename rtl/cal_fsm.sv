@@ -1,0 +1,107 @@
+// Successive-approximation search of the shaper's bias code against the replica integrator.
+
+`timescale 1ns / 1ps
+
+module cal_fsm #(
+    parameter int BITS = 6,
+    parameter int START_CYCLES = 8,       // bias, DAC gate bus and vr buffer settle
+    parameter int INTEGRATE_CYCLES = 6,
+    parameter int PRECHARGE_CYCLES = 2
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            q,         // replica ended above vth
+    output logic [BITS-1:0] code,
+    output logic            rep_rst,   // hold the integrator at vr
+    output logic            cmp_clk,
+    output logic            csa_rst,   // preset of the CSA and node A
+    output logic            csa_pre,   // precharge of the CSA input
+    output logic            cal_done
+);
+
+    typedef enum logic [1:0] {
+        START,
+        SETTLE,
+        INTEGRATE,
+        COMPARE
+    } state_t;
+
+    localparam int INDEX_WIDTH = $clog2(BITS);
+    localparam int COUNT_WIDTH = $clog2(START_CYCLES > INTEGRATE_CYCLES ? START_CYCLES : INTEGRATE_CYCLES);
+    localparam int PRECHARGE_WIDTH = $clog2(PRECHARGE_CYCLES + 1);
+    localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
+    localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] INTEGRATE_LAST = COUNT_WIDTH'(INTEGRATE_CYCLES - 1);
+    localparam logic [PRECHARGE_WIDTH-1:0] PRECHARGE_LAST = PRECHARGE_WIDTH'(PRECHARGE_CYCLES);
+
+    state_t state;
+    logic [INDEX_WIDTH-1:0] bit_index;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [PRECHARGE_WIDTH-1:0] precharge;
+
+    // SEARCH
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= START;
+            bit_index <= TOP_BIT;
+            count     <= '0;
+            code      <= BITS'(1) << (BITS - 1);
+            rep_rst   <= 1'b1;
+            cmp_clk   <= 1'b0;
+            csa_rst   <= 1'b1;
+            cal_done  <= 1'b0;
+        end else if (!cal_done) begin
+            case (state)
+                START: begin
+                    if (count == START_LAST) state <= SETTLE;
+                    count <= count + 1'b1;
+                end
+
+                SETTLE: begin
+                    state   <= INTEGRATE;
+                    count   <= '0;
+                    rep_rst <= 1'b0;
+                end
+
+                INTEGRATE: begin
+                    if (count == INTEGRATE_LAST) begin
+                        state   <= COMPARE;
+                        cmp_clk <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                COMPARE: begin
+                    cmp_clk <= 1'b0;
+                    rep_rst <= 1'b1;
+                    if (q) code[bit_index] <= 1'b0;
+                    if (bit_index == 0) begin
+                        csa_rst  <= 1'b0;
+                        cal_done <= 1'b1;
+                    end else begin
+                        code[bit_index-1] <= 1'b1;
+                        bit_index <= bit_index - 1'b1;
+                        state     <= SETTLE;
+                    end
+                end
+
+                default: state <= START;
+            endcase
+        end
+    end
+
+    // PRECHARGE
+    // Held through reset and the first cycles after it, so that a large detector's
+    // input node reaches its bias before the preset path takes over.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            precharge <= '0;
+            csa_pre   <= 1'b1;
+        end else if (precharge != PRECHARGE_LAST) begin
+            precharge <= precharge + 1'b1;
+            csa_pre   <= precharge + 1'b1 != PRECHARGE_LAST;
+        end
+    end
+
+endmodule

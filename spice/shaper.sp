@@ -1,0 +1,69 @@
+.subckt shaper in out va vcm ib rst vdd vss
+
+* IB DIODE, DRAWN BY THE DAC
+XMD1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, one unit feeds half an OTA
+XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* MIRROR LEGS
+XMLI1 bin ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm_in
+XMLI2 bin ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLT1 bterm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm_term
+XMLT2 bterm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback from out, half units
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* COUPLING
+XCa in a sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCb a vss sky130_fd_pr__cap_mim_m3_1 W=29.0 L=29.0 MF=1 $ k = 0.365 with the node parasitics, centres the gain at 3.26 mV/fC
+Cwa a vss 5f $ wire estimate
+
+* BIAS OF A
+* The string's gate rides on A through Cg, so a rising A never turns it on harder.
+* The gate is preset to one VSG below va while rst is high and then floats on Cg.
+XMLR nr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
+XMNRD nr nr vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNRS rg nr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA to nA sink for the diodes
+XMRD0 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diodes, 14 in parallel
+XMRD1 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD2 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD3 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD4 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD5 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD6 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD7 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD8 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD9 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD10 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD11 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD12 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD13 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSG rg rst rgate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate preset
+XCg rgate a sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ gate follows A
+XMR0 rs1 rgate va a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 in series, wells on A
+XMR1 rs2 rgate rs1 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 rs3 rgate rs2 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 rs4 rgate rs3 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 rs5 rgate rs4 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR5 rs6 rgate rs5 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR6 rs7 rgate rs6 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR7 rs8 rgate rs7 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR8 rs9 rgate rs8 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR9 rs10 rgate rs9 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR10 rs11 rgate rs10 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR11 rs12 rgate rs11 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR12 a rgate rs12 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA a rst va vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset of A
+
+* LADDER, R = 1/gm
+Xin a vcm v1 bin vdd vss ota
+Xterm vcm v1 v1 bterm vdd vss ota
+Xf1 vcm out v1 bf1 vdd vss ota $ out carries 2 VL, so the feedback is half a unit
+XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=17.43 L=17.43 MF=1 $ 0.404 C_unit with the node parasitics
+Cwv1 v1 vss 5f $ wire estimate
+Xf2 out vcm v2 bf2 vdd vss ota
+Xc2 v2 ib vdd vss capsim $ C2 = 1.298 C_unit
+Cwv2 v2 vss 5f $ wire estimate
+
+* OUTPUT SECTION
+Xgain v1 v2 out vcm ib vdd vss gain
+.ends

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Command benches that calibrate the channel, then analyse the front end at the code found."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+INL_CHARGES_FC = (1, 5, 10, 20, 30, 40, 50, 60)
+PSRR_FREQUENCY = "260 kHz"
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def inlined(path):
+    """A project file with its project includes read in, and $ROOT resolved."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.extend(inlined(ROOT / words[1][len("$ROOT/"):]))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def run_deck(name, deck, params):
+    """Write a deck with the corner's header and cells, run it, and return what it printed."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    lines = inlined(ROOT / deck)
+    body = "\n".join(lines[1:])
+    settings = "\n".join(f".param {key}={value}" for key, value in params.items())
+    text = (f"{lines[0]}\n.include {environment('SIGNOFF_HEADER')}\n"
+            f".include {environment('SIGNOFF_NETLIST')}\n{settings}\n{body}\n")
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    output = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return folder, printed_values(output)
+
+
+def calibrated_code():
+    _, values = run_deck("calibrate", "benches/calibrate.sp", {})
+    if "code" not in values or "done_at" not in values:
+        raise BenchError("calibration did not finish")
+    code = int(round(values["code"]))
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} out of range")
+    return code
+
+
+def pulse_amplitude(code, charge_fc, tag):
+    folder, _ = run_deck(f"pulse_{tag}", "benches/pulse_at_code.sp",
+                         {"code": code, "vdd_ac": 0, "iq_ac": 0, "charge_fc": charge_fc, "tpulse": "40u"})
+    table = measure.read_table(folder / "pulse.dat")
+    time = measure.column(table, "time")
+    pulses = measure.charge_pulses(time, measure.column(table, "i(vq)"))
+    if len(pulses) != 1:
+        raise BenchError(f"expected one charge pulse, found {len(pulses)}")
+    return measure.pulse_response(time, measure.column(table, "v(out)"), pulses[0])
+
+
+def noise_figures():
+    code = calibrated_code()
+    response = pulse_amplitude(code, 10, "10fc")
+    _, values = run_deck("noise", "benches/noise_at_code.sp",
+                         {"code": code, "vdd_ac": 0, "iq_ac": 1, "charge_fc": 0, "tpulse": "40u"})
+    if "onoise_total" not in values:
+        raise BenchError("no integrated output noise")
+    volts_per_electron = response["amplitude"] / response["charge_fc"] * measure.ELECTRON_FC
+    return [("cal_code", code), ("enc_e", values["onoise_total"] / volts_per_electron)]
+
+
+def psrr_figures():
+    code = calibrated_code()
+    _, values = run_deck("psrr", "benches/psrr_at_code.sp",
+                         {"code": code, "vdd_ac": 1, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u"})
+    gain = values.get("supply_gain")
+    if gain is None or gain <= 0:
+        raise BenchError(f"no supply gain at {PSRR_FREQUENCY}")
+    return [("cal_code", code), ("rejection_db", -20.0 * math.log10(gain))]
+
+
+def inl_figures():
+    code = calibrated_code()
+    charges, peaks = [], []
+    for charge in INL_CHARGES_FC:
+        response = pulse_amplitude(code, charge, f"{charge}fc")
+        charges.append(response["charge_fc"])
+        peaks.append(response["amplitude"])
+    return [("cal_code", code), ("inl_pct", measure.inl_pct(charges, peaks))]
+
+
+BENCHES = {"noise": noise_figures, "psrr": psrr_figures, "inl": inl_figures}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: trim.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        sys.exit(2)
+    try:
+        for figure, value in BENCHES[sys.argv[1]]():
+            print(f"{figure} = {value:.6g}")
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
