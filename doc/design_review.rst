@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and worked from the requirements and the plan alone. A second review added
-two start-up and calibration cases. Every case below was shown with numbers
-for the plan. The table keeps the failing case, how severe it was, what was
-changed, and which bench or run now covers it. Where a run has not been made
-yet, the row in ``signoff/pending`` says so.
+The design review of the plan gave the cases R1 to R9, m1 and m2, and a second
+reading of the plan gave S1 and S2. Each was shown with numbers for the plan. The C
+rows were found in the first channel runs. The table keeps the failing case, how severe
+it was, what was changed, and which bench or run now covers it. Where a case is not
+closed, its row in ``signoff/pending`` gives the figure and the reason.
 
 .. list-table::
    :header-rows: 1
@@ -84,14 +83,35 @@ yet, the row in ``signoff/pending`` says so.
      - blocks startup and main_function at 10 pF
      - A precharge switch pulls the input to a replica of the input
        device's VGS while ``csa_pre`` is high (through reset and the first
-       two cycles), ahead of the 10 MOhm preset.
-     - start-up run of the CSA at 10 pF; startup and main_function
-       rows at 10 pF (pending)
+       two cycles), ahead of the 10 MOhm preset. At 10 pF and tt the
+       channel starts in 29.5 us, but its 60 fC pulse peaks at 1.92 us.
+     - ``main`` at 10 pF: rows startup_10p (met at tt) and
+       main_function_10p (pending)
    * - S2. A 1 mV replica offset needs the pair and mirrors of a 1 V ib/gm
        OTA to match to 0.2%. Three realistic contributors give about 6 mV,
        or 4% of the peaking time at 1.5 sigma.
      - blocks peaking_time_mismatch
-     - Not fixed yet. Auto-zero of the replica OTA on a series capacitor
-       before the search, using spare cycles of the search, is the planned
-       fix.
+     - Not fixed. The unit OTA came out with about 23 mV sigma of offset
+       (bulk-driven input), far worse than the case assumed. Offset
+       cancellation of the replica before the search is needed.
      - ``pulse`` with 10 samples (pending)
+   * - C1. The DAC's gate-bus follower took 8 us to start from the 50 nA
+       reference, so the first comparison of the search saw an integrator
+       that had not run and kept bit 5 regardless.
+     - blocks peaking_time
+     - A start switch on ``csa_pre`` pulls iu near its level, and the
+       search waits 8 cycles before its first trial (56 cycles in all).
+     - ``main`` (cal_code, tpeak_us), the logic bench
+   * - C2. The first shaper came out 5.4% above its nominal gain, which
+       left 3.48 mV/fC at tt and no room for the feedback capacitor's
+       corner spread.
+     - risks gain
+     - Cb enlarged so that k = 0.365, which centres the gain at 3.27 mV/fC.
+     - ``main`` gain at every corner
+   * - C3. The shaper's units run at 2 uS with bulk-driven inputs, and the
+       output noise holds a plateau of about 3.5 uV/rtHz in the signal
+       band, giving 4100 e- at slow_hot.
+     - blocks enc
+     - Not fixed. A node-by-node noise budget and a quieter unit are
+       needed.
+     - ``noise`` at slow_hot (pending)

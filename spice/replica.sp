@@ -8,8 +8,8 @@ XMBUF buftail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.
 
 * INTEGRATOR
 Xota vsp vsn out otaib vdd vss ota
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1 ; Crep 2.05 pF puts the peaking time at 1.8 us, tt
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 MF=1 m=1 ; Crep 2.08 pF, set from channel runs at tt and fast_cold
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 MF=1 m=1
 
 * VR BUFFER
 * The vr tap is a few hundred kOhm and the ota keeps pushing gm*vs during reset, so a two-stage

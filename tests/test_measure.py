@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+from waveforms import trapezoid  # noqa: E402
 
 TAU = 0.9e-6
 STEP = 10e-9
@@ -21,17 +22,6 @@ def shaped(t, centroid, charge_fc, tau=TAU):
     if age <= 0:
         return 0.0
     return VOLTS_PER_FC * charge_fc * (age / tau) ** 2 / 2 * math.exp(-age / tau)
-
-
-def trapezoid(t, start, charge_fc):
-    top = charge_fc * 1e-15 / 15e-9
-    if start <= t < start + 5e-9:
-        return top * (t - start) / 5e-9
-    if start + 5e-9 <= t < start + 15e-9:
-        return top
-    if start + 15e-9 <= t < start + 20e-9:
-        return top * (start + 20e-9 - t) / 5e-9
-    return 0.0
 
 
 def fine_time(stop, marks):

@@ -10,23 +10,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import model  # noqa: E402
 import trim  # noqa: E402
+from waveforms import trapezoid  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PULSE_START = 20e-6
 
 
 # SYNTHETIC CSA OUTPUT
-
-def trapezoid(t, start, charge_fc):
-    top = charge_fc * 1e-15 / 15e-9
-    if start <= t < start + 5e-9:
-        return top * (t - start) / 5e-9
-    if start + 5e-9 <= t < start + 15e-9:
-        return top
-    if start + 15e-9 <= t < start + 20e-9:
-        return top * (start + 20e-9 - t) / 5e-9
-    return 0.0
-
 
 def csa_record(gain_mv_fc=12.0, rise=30e-9, decay=96e-6, charge_fc=10.0, baseline=0.44, sign=1.0):
     time = sorted(set([round(10e-6 + k * 20e-9, 12) for k in range(900)]

@@ -2,19 +2,22 @@
 
 ## Symptom
 
-In one of ten mismatch samples of the pulse bench at tt, cal_done rose 30 cycles after reset
-release instead of 56, and the output then sat at 1.06 V. The same deck, rerun alone and
-in six parallel copies, finished at 56 cycles every time.
+In mismatch sample 8 of the pulse bench at tt, with the logic run in Icarus through
+d_cosim, cal_done rose 30 cycles after reset release instead of 56, and the output then
+sat at 1.06 V with a 3.5 us peaking time.
 
 ## Cause
 
-Not found. The logic then ran in Icarus through d_cosim, which runs the Verilog simulator
-beside ngspice and hands events across. The run was made while the machine carried about
-twelve other simulations.
+Two things were mixed in that run. Reruns of the same deck by hand finished at 56 cycles
+with a normal peak, but they ran ngspice without the compatibility mode that signoff sets
+(`hs a`), so they are no evidence about the logic. With the logic in Verilator, sample 8 in
+the CI run counts 56 cycles, and the broken peak (3.47 us, 5.1 mV/fC) remains. The peak is
+therefore a property of that sample, which fits the replica's offset (see the pending row of
+peaking_time_mismatch). The early end under Icarus was not reproduced and its cause is not
+known.
 
 ## Fix
 
-The channel now runs the logic through Verilator (`ngspice vlnggen`), which is compiled into
-the d_cosim library and runs in the ngspice process. The Icarus bench of the logic and its
-reset test are unchanged. The anomaly has not been seen again, but it was never reproduced,
-so the cause stays open.
+The channel runs the logic through Verilator (`ngspice vlnggen`), which is compiled into the
+d_cosim library and runs in the ngspice process. The Icarus bench of the logic and its reset
+test are unchanged. Reruns of signoff's decks by hand need `set ngbehavior=hsa` to match.
