@@ -115,3 +115,11 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
      - Not fixed. A node-by-node noise budget and a quieter unit are
        needed.
      - ``noise`` at slow_hot (pending)
+   * - C4. At slow_hot the search ends at code 63, the top of the DAC, so
+       the peaking time there (1.801 us) is no longer trimmed and any further
+       loss of gm would lengthen it.
+     - risks peaking_time
+     - Not fixed. The unit's gm per microampere falls from 0.548 uS at tt to
+       0.478 uS at slow_hot; a wider DAC range or a higher nominal current is
+       needed.
+     - ``main`` (cal_code) at every corner

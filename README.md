@@ -25,31 +25,40 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) and from the run named beside
-them. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
-stopped, since ngspice has no periodic noise analysis.
+Every figure below comes from the schematic (no block is drawn yet), from the whole
+`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 3903c75
+(verdict SIGNOFF OPEN). Where a row is judged at several corners, the worst value and its
+corner are given, with the spread. ENC is an estimate from `.noise` with the DAC held at its
+calibrated code and the clock stopped, since ngspice has no periodic noise analysis.
 
-| figure | value | corner | limit | run |
+| figure | worst, where | spread over corners | limit | status |
 |---|---|---|---|---|
-| pulses in window (1, 10, 60 fC) | 3 of 3 | tt | 3 | main bench, `make sim` |
-| peaking time, 10 fC, 5 pF | 1.817 us | tt | 1.692 to 1.908 | main bench |
-| conversion gain, 10 fC | 3.27 mV/fC | tt | 2.805 to 3.795 | main bench |
-| calibration | 56 cycles, code 36 | tt | 64 | main bench |
-| start-up to settled output | 29.6 us | tt | 40 | main bench |
-| power after calibration, clock stopped | 270 uW | tt | 300 | main bench |
-| undershoot after 60 fC | none (-0.38%) | tt | 8% | main bench |
-| INL over 0 to 60 fC | 0.16% | tt | 2% | inl bench |
-| supply rejection at 260 kHz | 39.9 dB | tt | 30 dB | psrr bench |
-| ENC, 5 pF | 4100 e- rms | slow_hot | 600 | noise bench, missed |
-| CSA phase margin, 5 pF | 80.5 deg | tt | 60 | stab bench |
-| CSA decay constant | 95.6 us | tt | 45 to 180 | csa bench |
+| pulses in window (1, 10, 60 fC) | 3 of 3 | 3 at every corner | 3 | met |
+| peaking time, 10 fC, 5 pF | 1.856 us, fast_cold | 1.746 to 1.856 us | 1.692 to 1.908 | met |
+| peaking time, 10 mismatch samples | 3.43 us, tt sample 8 | 1.43 to 3.43 us | 1.692 to 1.908 | pending |
+| calibration | 56 cycles | codes 20 to 63 | 64 | met |
+| conversion gain, 10 fC | 2.89 mV/fC, slow_hot | 2.89 to 3.69 mV/fC | 2.805 to 3.795 | met |
+| ENC, 5 pF | 4100 e- rms, slow_hot | | 600 | pending |
+| INL over 0 to 60 fC | 0.40%, slow_cold | 0.19 to 0.40% | 2% | met |
+| undershoot after 60 fC | none (-0.37%), tt | | 8% | met |
+| supply rejection at 260 kHz | 35.0 dB, slow_cold | 35.0 to 39.9 dB | 30 dB | met |
+| power after calibration, clock stopped | 273 uW, tt | | 300 uW | met |
+| start-up to a settled output | 29.7 us, fast_cold | 29.4 to 29.7 us | 40 us | met |
+| CSA phase margin, 2 and 10 pF | 73.2 deg, slow_cold, 2 pF | 73.2 to 84.8 deg | 60 deg | met |
+| CSA phase margin, preset closed | 76.7 deg, slow_cold, 2 pF | 76.7 to 90 deg | 60 deg | met |
+| CSA decay constant | 77.6 us, fast_cold | 77.6 to 137 us | 45 to 180 us | met |
+| output section phase margin | 89.8 deg, fast_cold | | 60 deg | met |
+| shaper ringing, codes 0 and 63 | 0% | | 1% | met |
+| model against transistors, 10 fC peak | 1.7%, slow_hot | 0.3 to 1.7% | 5% | met |
+| logic bench, reset test | 64 codes, 0 failures, 0 unknown outputs | | | met |
+| OpenROAD flow of the logic | 0 violations, hold slack 0.138 ns | | 0, 0 ns | met |
 
-Each bench was run alone with `signoff sim signoff/cocara.toml BENCH --corner CORNER` on the
-commit that adds this table. The CI run's own table, over every corner, is left by
-`signoff run` in `build/signoff/cocara/spec/table.md`. Rows that are not met are listed in
-`signoff/pending` with their best figure and reason; the largest are the ENC (the shaper's
-transconductors), the peaking time under mismatch (the OTA's offset in the replica) and the
-unit OTA's linearity.
+At tt the search ends at code 38 and the 10 fC pulse peaks at 1.776 us with 3.27 mV/fC.
+The rows that are not met stand in `signoff/pending` with their figures and reasons. The
+largest are the ENC, where the output spectrum points at the shaper's transconductors, and the
+peaking time under mismatch, most likely from the unit OTA's offset in the replica. The project's own rows for the
+design review (OTA linearity, replica transconductance, shaper residue) and the 10 pF
+main-function row are pending there too.
 
 ![main bench at tt](doc/main_tt.png)
 
@@ -75,7 +84,8 @@ with its flow scripts, and the sky130A PDK under `PDK_ROOT`. Debian's `python3-p
 | `make model` | compiles the real-number model and its testbench |
 | `bash .ci/run` | CI: builds, tests, `signoff run signoff/cocara.toml`, prints `signoff/pending` |
 
-Measured times on this machine: the main bench takes 1 min 40 s on one thread at tt.
+Measured times on this machine (8 cores): the main bench takes 1 min 40 s on one thread at
+tt, and the whole of `.ci/run` took 21 min 55 s.
 
 ## Documents
 

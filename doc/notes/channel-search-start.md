@@ -20,5 +20,6 @@ chased a target below code 32.
   the bus is up within 3 us of the supply.
 - The search waits 8 start cycles before its first trial, so the bias, the DAC bus and the vr
   buffer have settled. Calibration now takes 56 of the 64 cycles.
-- With both, the replica starts its first integration from vr and the search ends at code 36
-  at tt, with the peaking time at 1.82 us (main bench, schematic).
+- With both, the replica starts its first integration from vr. Crep was then set from the
+  main bench at tt and fast_cold to 2.08 pF, and the search ends at code 38 at tt with the
+  peaking time at 1.776 us (CI run of commit 3903c75, schematic).
