@@ -67,14 +67,32 @@ def run_deck(name, deck, params):
     return folder, printed_values(output)
 
 
-def calibrated_code():
-    _, values = run_deck("calibrate", "benches/calibrate.sp", {})
+def code_from(values):
+    """The code that the calibration deck printed, once it printed its finish time too."""
     if "code" not in values or "done_at" not in values:
         raise BenchError("calibration did not finish")
     code = int(round(values["code"]))
-    if not 0 <= code <= 63:
-        raise BenchError(f"code {code} out of range")
+    if not 0 <= code <= 63 or code != values["code"]:
+        raise BenchError(f"code {values['code']} is not a 6-bit code")
     return code
+
+
+def calibrated_code():
+    _, values = run_deck("calibrate", "benches/calibrate.sp", {})
+    return code_from(values)
+
+
+def enc_electrons(noise_volts, amplitude_volts, charge_fc):
+    """Output noise over the output step of one electron."""
+    if noise_volts <= 0 or amplitude_volts <= 0 or charge_fc <= 0:
+        raise BenchError("noise, amplitude and charge must be positive")
+    return noise_volts / (amplitude_volts / charge_fc * measure.ELECTRON_FC)
+
+
+def rejection_db(supply_gain):
+    if supply_gain is None or supply_gain <= 0:
+        raise BenchError(f"no supply gain at {PSRR_FREQUENCY}")
+    return -20.0 * math.log10(supply_gain)
 
 
 def pulse_amplitude(code, charge_fc, tag):
@@ -95,18 +113,15 @@ def noise_figures():
                          {"code": code, "vdd_ac": 0, "iq_ac": 1, "charge_fc": 0, "tpulse": "40u"})
     if "onoise_total" not in values:
         raise BenchError("no integrated output noise")
-    volts_per_electron = response["amplitude"] / response["charge_fc"] * measure.ELECTRON_FC
-    return [("cal_code", code), ("enc_e", values["onoise_total"] / volts_per_electron)]
+    return [("cal_code", code),
+            ("enc_e", enc_electrons(values["onoise_total"], response["amplitude"], response["charge_fc"]))]
 
 
 def psrr_figures():
     code = calibrated_code()
     _, values = run_deck("psrr", "benches/psrr_at_code.sp",
                          {"code": code, "vdd_ac": 1, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u"})
-    gain = values.get("supply_gain")
-    if gain is None or gain <= 0:
-        raise BenchError(f"no supply gain at {PSRR_FREQUENCY}")
-    return [("cal_code", code), ("rejection_db", -20.0 * math.log10(gain))]
+    return [("cal_code", code), ("rejection_db", rejection_db(values.get("supply_gain")))]
 
 
 def inl_figures():
