@@ -22,4 +22,4 @@ chased a target below code 32.
   buffer have settled. Calibration now takes 56 of the 64 cycles.
 - With both, the replica starts its first integration from vr. Crep was then set from the
   main bench at tt and fast_cold to 2.08 pF, and the search ends at code 38 at tt with the
-  peaking time at 1.776 us (CI run of commit 3903c75, schematic).
+  peaking time at 1.776 us (CI run of commit 61c5631, schematic).
