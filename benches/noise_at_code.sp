@@ -6,8 +6,9 @@ Cocara front end at a fixed code: output noise
 
 .control
 set num_threads=1
-noise v(out) iq dec 20 10 100meg
+* The summary argument gives each device's integrated noise, which the bench groups by block.
+noise v(out) iq dec 20 10 100meg 1
 setplot noise2
-print onoise_total
+print all
 .endc
 .end

@@ -13,10 +13,13 @@ cload out 0 0.5p
 
 .control
 set num_threads=1
-save time v(out) v(cal_done) v(rst_n) v(clk) i(vq)
+save time v(out) v(xdut.xfront.vcm) v(cal_done) v(rst_n) v(clk) i(vq)
++ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 tran 20n 52u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat v(out) v(cal_done) v(rst_n) v(clk) i(vq)
+let vcm = v(xdut.xfront.vcm)
+wrdata pulse.dat v(out) vcm v(cal_done) v(rst_n) v(clk) i(vq)
++ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The design review of the plan gave the cases R1 to R9, m1 and m2, and a second
 reading of the plan gave S1 and S2. Each was shown with numbers for the plan. The C
-rows were found in the first channel runs. The table keeps the failing case, how severe
+rows were found in the first channel runs. The N rows came from per-device noise runs,
+block-by-block mismatch runs and a reading of the first channel, and the V rows from a
+review of the revised plan. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
 
@@ -123,3 +125,87 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        0.478 uS at slow_hot; a wider DAC range or a higher nominal current is
        needed.
      - ``main`` (cal_code) at every corner
+   * - N1. The bulk-driven unit has a noise factor xi of 68 to 77 and
+       0.18 uS per uA of supply, so the ten shaper units give 3714 of the
+       4100 e- at slow_hot.
+     - blocks enc
+     - Gate-driven LVT PMOS unit, linearised by a degeneration that tracks
+       the DAC current, xi at most 15, at least 0.8 uS/uA.
+     - ``ota`` (xi, gm_per_ua), ``noise`` with its group summary
+   * - N2. The same unit has 33 to 39 mV sigma of offset against the
+       replica's vs = 0.15 V, and ten mismatch samples peak from 1.43 to
+       3.43 us.
+     - blocks peaking_time_mismatch
+     - Gate-driven unit of at most 3 mV sigma, and the replica chopped (N5).
+     - ``ota`` (offset_sigma_mv), ``pulse`` with 10 samples
+   * - N3. The capsim at M = 2 puts its follower's noise in series with C2,
+       and its DC current into V2 is absorbed by the half-unit f2, so out
+       rested 282 mV above vcm in one sample.
+     - blocks enc, peaking_time_mismatch
+     - M about 0.3 with the follower at least as strong as the injectors,
+       unit offset at most 3 mV, every ladder node within 30 mV sigma.
+     - ``noise`` group summary, ``pulse`` (rest_level, rest_level_sigma)
+   * - N4. The vcm string's mirror and the CSA's PMOS source gate line are
+       unfiltered, 1408 and 797 e- at slow_hot.
+     - blocks enc
+     - Poly and MIM filters under 10 Hz, each resistor shorted while the
+       preset is asserted.
+     - ``noise`` group summary, ``main`` (startup) at every corner
+   * - N5. A 3 mV sigma unit still leaves 2% sigma on vs = 0.15 V.
+     - risks peaking_time_mismatch
+     - The replica's unit is chopped at mid-window, inputs and output
+       branches swapped, with a ``chop`` line from ``cal_fsm``.
+     - ``pulse`` with 10 samples, the logic bench (chop timing)
+   * - N6. At slow_hot the search ends at code 63.
+     - risks peaking_time, peaking_time_mismatch
+     - DAC offset n0 chosen for the unit's gm law (V3).
+     - ``main`` (cal_code) at every corner, ``pulse`` codes
+   * - N7. At 10 pF the CSA's slower rise adds 3.5% to the peaking time.
+     - risks main_function_10p
+     - Load on X near 0.25 pF, Crep centred at tt.
+     - ``main`` at 10 pF, every corner
+   * - N8. The precharge switches have no stability case, and the stab
+       bench loads X with a fixed capacitor and biases the CSA ideally.
+     - risks startup, main_function
+     - Precharge margin case at 2 and 10 pF with the shaper's input on X
+       and the bias block.
+     - ``stab`` (csa_precharge_pm_deg)
+   * - N9. At ff, 85 C, 1.62 V with high passives the CSA decays in about
+       36 us and the gain falls to 2.58 mV/fC.
+     - blocks gain at a crossing
+     - The reset's bias tracks process and temperature so that the decay
+       stays within 45 to 180 us at every corner and crossing.
+     - ``csa`` at every corner, crossing runs
+   * - N10. Four of twelve ``stab`` runs timed out on a shared machine; the
+       slow_cold run took 12 minutes.
+     - blocks CI
+     - Gear integration in the shaper transients, every bench run at most
+       about 3 minutes on one thread.
+     - CI time and bench times in the README
+   * - V1. A strong-inversion Krummenacher-Joehl pair needs 1.67 to 1.76 V
+       at slow_hot to hold +-0.2 V.
+     - blocks main_function, inl at slow_hot
+     - Weak- or moderate-inversion LVT pair with tracking degeneration,
+       vcm near 0.55 V.
+     - ``ota`` at slow_cold, ``inl`` at every corner
+   * - V2. Injectors at two units with M = 1 leave the capsim alone at 410
+       to 590 e-.
+     - risks enc
+     - Capsim at M about 0.3, injectors near one unit, the termination
+       shared between gm9 and the injectors.
+     - ``noise`` group summary
+   * - V3. With gm following ib less than proportionally, slow_hot lands
+       at code 52 to 55 plus mismatch.
+     - risks peaking_time
+     - n0 near 13, tt near code 24, ladder at iu (n0 + 0.5 + code).
+     - ``main`` (cal_code) at every corner, ``pulse`` codes
+   * - V4. With 0.6 pF of shaper on X the CSA's rise at slow_hot and 10 pF
+       adds 5.6% of peaking time.
+     - risks main_function_10p
+     - Load on X near 0.25 pF.
+     - ``main`` at 10 pF
+   * - V5. Centred at 3.26 mV/fC the gain leaves +1.4% and -2.1% for the
+       other terms, and the gain table multiplies to 3.30.
+     - minor, risks gain at slow_hot
+     - k gm_in/gm_term = 0.387, tt at 3.248 mV/fC after losses.
+     - ``main`` gain at every corner

@@ -36,7 +36,7 @@ def channel_table(pulses, release=4e-6, cycles=49, clock_stop=36e-6, stop=None, 
     stop = stop or max(start for start, _ in pulses) + 52e-6
     time = fine_time(stop, [start for start, _ in pulses])
     done = release + cycles * 0.5e-6 - 0.25e-6
-    table = {name: [] for name in ["time", "v(out)", "x", "v(cal_done)", "v(rst_n)", "v(clk)",
+    table = {name: [] for name in ["time", "v(out)", "vcm", "x", "v(cal_done)", "v(rst_n)", "v(clk)",
                                    "v(vdd)", "i(vsupply)", "i(vq)"]}
     for bit in range(6):
         table[f"v(xdut.d{bit})"] = []
@@ -53,6 +53,7 @@ def channel_table(pulses, release=4e-6, cycles=49, clock_stop=36e-6, stop=None, 
         clock = SUPPLY if (0.5 <= phase and t < clock_stop) else 0.0
         table["time"].append(t)
         table["v(out)"].append(out)
+        table["vcm"].append(0.8)
         table["x"].append(0.4 + (0.05 if release < t < done and phase < 0.5 else 0.0))
         table["v(cal_done)"].append(SUPPLY if t > done else 0.0)
         table["v(rst_n)"].append(SUPPLY if t > release else 0.0)
@@ -133,6 +134,30 @@ def test_startup_counts_from_reset_release():
             table["v(out)"][index] += 0.01
     result = figures(measure.main_figures(table, SUPPLY))
     assert result["startup_us"] == pytest.approx(28.25 - 4.0, abs=0.02)
+
+
+def test_rest_level_sign_and_size():
+    table = channel_table([(45e-6, 10)], stop=52e-6)
+    table["vcm"] = [0.75] * len(table["time"])
+    result = figures(measure.pulse_figures(table, SUPPLY))
+    assert result["rest_mv"] == pytest.approx(50.0, abs=0.01)
+    assert result["rest_abs_mv"] == pytest.approx(50.0, abs=0.01)
+    table["vcm"] = [0.85] * len(table["time"])
+    result = figures(measure.pulse_figures(table, SUPPLY))
+    assert result["rest_mv"] == pytest.approx(-50.0, abs=0.01)
+    assert result["rest_abs_mv"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_pulse_bench_reads_the_code():
+    table = channel_table([(45e-6, 10)], stop=52e-6)
+    assert figures(measure.pulse_figures(table, SUPPLY))["cal_code"] == CODE
+
+
+def test_pulse_bench_without_vcm_fails():
+    table = channel_table([(45e-6, 10)], stop=52e-6)
+    del table["vcm"]
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(table, SUPPLY)
 
 
 def test_reset_edge_direction():

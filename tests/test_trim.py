@@ -66,3 +66,58 @@ def test_deck_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(trim.BenchError):
         trim.run_deck("calibrate", "benches/calibrate.sp", {})
+
+
+# NOISE GROUPS
+
+NOISE_PRINT = """onoise_total = 5.000000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt = 3.000000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 2.900000e-04
+onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 7.681146e-05
+onoise_total.m.xdut.xshaper.xin.xmp1.msky130_fd_pr__pfet_01v8_lvt = 3.000000e-04
+onoise_total.m.xdut.xshaper.xin.xmp2.msky130_fd_pr__pfet_01v8_lvt = 2.000000e-04
+onoise_total_r.xdut.xbias.xr0.rbody = 1.000000e-04
+onoise_total_r.xdut.xbias.xr0.rbody_thermal = 1.000000e-04
+onoise_total_r.xdut.xbias.xr0.rhead = 0.000000e+00
+inoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt = 9.000000e+00
+"""
+
+
+def test_device_noise_skips_sources_and_input_referred_lines():
+    devices = trim.device_noise(NOISE_PRINT)
+    assert devices == pytest.approx({"xdut.xcsa.xm1": 3e-4, "xdut.xshaper.xin.xmp1": 3e-4,
+                                     "xdut.xshaper.xin.xmp2": 2e-4, "xdut.xbias.xr0": 1e-4})
+
+
+def test_noise_groups_known_answer():
+    devices = trim.device_noise(NOISE_PRINT)
+    total = (3e-4 ** 2 + 3e-4 ** 2 + 2e-4 ** 2 + 1e-4 ** 2) ** 0.5
+    groups = dict(trim.noise_groups(devices, total))
+    assert groups["CSA input"] == pytest.approx(3e-4)
+    assert groups["unit xin"] == pytest.approx((3e-4 ** 2 + 2e-4 ** 2) ** 0.5)
+    assert groups["bias block, vcm and va"] == pytest.approx(1e-4)
+
+
+def test_noise_groups_largest_first_in_either_order():
+    small_first = {"xdut.xdac.xmu_tune_b0": 1e-5, "xdut.xshaper.xc2.xfol.xmsa": 4e-4}
+    large_first = dict(reversed(list(small_first.items())))
+    total = (1e-5 ** 2 + 4e-4 ** 2) ** 0.5
+    for devices in (small_first, large_first):
+        assert [group for group, _ in trim.noise_groups(devices, total)] == ["capsim", "DAC"]
+
+
+def test_noise_group_names_units_and_mirror_legs():
+    assert trim.noise_group("xdut.xshaper.xgain.x8a.xmp1") == "unit x8a"
+    assert trim.noise_group("xdut.xshaper.xgain.xml8a1") == "shaper mirror legs"
+    assert trim.noise_group("xdut.xshaper.xterm.xmsa") == "unit xterm"
+
+
+@pytest.mark.parametrize("total", [0.0, 1e-3])
+def test_noise_groups_that_miss_the_total_fail(total):
+    with pytest.raises(trim.BenchError):
+        trim.noise_groups(trim.device_noise(NOISE_PRINT), total)
+
+
+def test_noise_groups_without_devices_fail():
+    with pytest.raises(trim.BenchError):
+        trim.noise_groups(trim.device_noise("onoise_total = 5e-4\ngarbled line\n"), 5e-4)

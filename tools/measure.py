@@ -272,7 +272,16 @@ def pulse_figures(table, supply):
     if done >= pulses[0][0]:
         raise MeasureError("calibration ends after the pulse")
     response = pulse_response(time, column(table, "v(out)"), pulses[0])
-    return [("tpeak_us", response["tpeak_us"]), ("gain_mv_fc", response["gain_mv_fc"]), ("cal_cycles", cycles)]
+    rest = rest_mv(time, column(table, "v(out)"), column(table, "vcm"), pulses[0])
+    return [("tpeak_us", response["tpeak_us"]), ("gain_mv_fc", response["gain_mv_fc"]), ("cal_cycles", cycles),
+            ("cal_code", final_code(table, supply)), ("rest_mv", rest), ("rest_abs_mv", abs(rest))]
+
+
+def rest_mv(time, out, vcm, pulse):
+    """Where out rests against vcm just before a pulse."""
+    start = pulse[0] - BASELINE_SPAN
+    stop = pulse[0] - 0.05e-6
+    return (mean_over(time, out, start, stop) - mean_over(time, vcm, start, stop)) * 1e3
 
 
 def inl_pct(charges, peaks):

@@ -15,6 +15,23 @@ ROOT = Path(__file__).resolve().parent.parent
 INL_CHARGES_FC = (1, 5, 10, 20, 30, 40, 50, 60)
 PSRR_FREQUENCY = "260 kHz"
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+DEVICE_NOISE = re.compile(r"^onoise_total(?:\.m|_r)\.(\S+)\.([^.\s]+) = (\S+)$")
+# Lines that split one device's noise into its sources
+NOISE_SOURCES = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+# Noise groups, first match wins. A unit OTA of the shaper is named by its instance.
+NOISE_GROUPS = (
+    ("CSA input", r"^xdut\.xcsa\.xm1$"),
+    ("CSA reset", r"^xdut\.xcsa\.x(mr|md|mnr|mk|cc|mpr|mrep|mpre|mpx|mip|min|msw|msd|cp|rp)"),
+    ("CSA bias lines", r"^xdut\.xcsa\."),
+    ("bias block, vcm and va", r"^xdut\.xbias\."),
+    ("A bias", r"^xdut\.xshaper\.x(mlr|mnr|mrd|msg|mr|msa)"),
+    ("capsim", r"^xdut\.xshaper\.xc2\."),
+    ("unit {unit}", r"^xdut\.xshaper\.(?:xgain\.)?(?P<unit>(?!xgain\.)x[a-z0-9]+)\.x[^.]+$"),
+    ("shaper mirror legs", r"^xdut\.xshaper\."),
+    ("DAC", r"^xdut\.xdac\."),
+    ("other {block}", r"^xdut\.(?P<block>[^.]+)"),
+)
 
 
 class BenchError(Exception):
@@ -95,9 +112,54 @@ def rejection_db(supply_gain):
     return -20.0 * math.log10(supply_gain)
 
 
+def at_code(code, **settings):
+    """Parameters of the fixed-code fixture, quiet unless a setting says otherwise."""
+    # tpulse is tied to the end time of pulse_at_code.sp
+    params = {"code": code, "vdd_ac": 0, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u"}
+    params.update(settings)
+    return params
+
+
+def device_noise(text):
+    """Each device's integrated output noise, in V rms, from `print all` of the noise2 plot."""
+    squares = {}
+    for line in text.splitlines():
+        match = DEVICE_NOISE.match(line.strip())
+        if not match:
+            continue
+        path, element, volts = match.group(1).lower(), match.group(2).lower(), float(match.group(3))
+        if element in NOISE_SOURCES or element.endswith(("_1overf", "_thermal")):
+            continue
+        if path.split(".")[-1] in NOISE_SOURCES:
+            continue
+        squares[path] = squares.get(path, 0.0) + volts * volts
+    return {path: math.sqrt(value) for path, value in squares.items()}
+
+
+def noise_group(device):
+    for label, pattern in NOISE_GROUPS:
+        match = re.match(pattern, device)
+        if match:
+            return label.format(**match.groupdict())
+    return "outside the front end"
+
+
+def noise_groups(devices, total):
+    """Devices summed in quadrature by group, largest first; they must add up to the total."""
+    if not devices or total <= 0:
+        raise BenchError("no per-device noise")
+    squares = {}
+    for device, volts in devices.items():
+        group = noise_group(device)
+        squares[group] = squares.get(group, 0.0) + volts * volts
+    if abs(math.sqrt(sum(squares.values())) / total - 1) > 0.02:
+        raise BenchError("the devices' noise does not add up to the total")
+    return sorted(((group, math.sqrt(value)) for group, value in squares.items() if value > 0),
+                  key=lambda item: -item[1])
+
+
 def pulse_amplitude(code, charge_fc, tag):
-    folder, _ = run_deck(f"pulse_{tag}", "benches/pulse_at_code.sp",
-                         {"code": code, "vdd_ac": 0, "iq_ac": 0, "charge_fc": charge_fc, "tpulse": "40u"})
+    folder, _ = run_deck(f"pulse_{tag}", "benches/pulse_at_code.sp", at_code(code, charge_fc=charge_fc))
     table = measure.read_table(folder / "pulse.dat")
     time = measure.column(table, "time")
     pulses = measure.charge_pulses(time, measure.column(table, "i(vq)"))
@@ -109,18 +171,23 @@ def pulse_amplitude(code, charge_fc, tag):
 def noise_figures():
     code = calibrated_code()
     response = pulse_amplitude(code, 10, "10fc")
-    _, values = run_deck("noise", "benches/noise_at_code.sp",
-                         {"code": code, "vdd_ac": 0, "iq_ac": 1, "charge_fc": 0, "tpulse": "40u"})
+    folder, values = run_deck("noise", "benches/noise_at_code.sp", at_code(code, iq_ac=1))
     if "onoise_total" not in values:
         raise BenchError("no integrated output noise")
-    return [("cal_code", code),
-            ("enc_e", enc_electrons(values["onoise_total"], response["amplitude"], response["charge_fc"]))]
+    total = values["onoise_total"]
+    per_electron = response["amplitude"] / response["charge_fc"] * measure.ELECTRON_FC
+    groups = noise_groups(device_noise((folder / "noise.log").read_text()), total)
+    lines = [f"{'group':<28} {'ENC, e- rms':>12}"]
+    lines += [f"{group:<28} {volts / per_electron:12.1f}" for group, volts in groups]
+    lines.append(f"{'total':<28} {total / per_electron:12.1f}")
+    (folder / "noise_groups.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return [("cal_code", code), ("enc_e", enc_electrons(total, response["amplitude"], response["charge_fc"]))]
 
 
 def psrr_figures():
     code = calibrated_code()
-    _, values = run_deck("psrr", "benches/psrr_at_code.sp",
-                         {"code": code, "vdd_ac": 1, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u"})
+    _, values = run_deck("psrr", "benches/psrr_at_code.sp", at_code(code, vdd_ac=1))
     return [("cal_code", code), ("rejection_db", rejection_db(values.get("supply_gain")))]
 
 
