@@ -16,7 +16,7 @@ xbpre csa_pre vss vss vdd vdd csa_pre_b sky130_fd_sc_hd__buf_2
 xbq q_a vss vss vdd vdd q sky130_fd_sc_hd__buf_2
 
 * SIGNAL PATH
-xbias iref ib_csa irst iu vcm va vsp vsn vr vth vdd vss bias
+xbias iref ib_csa irst iu vcm va vsp vsn vr vth csa_rst_b vdd vss bias
 xcsa in x ib_csa irst csa_rst_b csa_pre_b vdd vss csa
 xshaper x out va vcm itune csa_rst_b vdd vss shaper
 
