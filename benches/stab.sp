@@ -1,5 +1,7 @@
 Loop stability: CSA with the preset open and closed, output section, shaper ringing
 .param cdet=5p
+* Gear integration, because the shapers' transient converges slowly under the trapezoidal rule at slow_cold
+.option method=gear
 
 * CSA LOOP
 
@@ -7,28 +9,45 @@ Loop stability: CSA with the preset open and closed, output section, shaper ring
 * its input and gives the csa_forward gain into the real load. Copy b is driven at its output and
 * gives the feedback ratio into the detector and the input device. Both keep their DC point
 * through a huge inductor from out to in.
-.subckt csa_loop vdd vss rst test
-Xa csa_ain csa_aout csa_aib csa_airst rst vss vdd vss csa
-Ia vdd csa_aib 2u
-Iar vdd csa_airst 100n
-La csa_aout csa_ain 1e9
+* Each copy has its own bias block on a bench reference, and X carries the shaper's input,
+* Ca into Cb at node A.
+.subckt csa_loop vdd vss rst pre test rdc=1m
+Iiref_a vdd csa_airef 1u
+Rref_a csa_airef vss 1G
+Cref_a csa_airef vss 1p
+Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vss bias
+XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa
+La csa_aout csa_al 1e9
+Rla csa_al csa_ain {rdc}
 Ca test csa_ain 1
-XCLa csa_aout vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCa_a csa_aout csa_anode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCb_a csa_anode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
+Ra_a csa_anode csa_ava 1G
 
-Xb csa_bin csa_bout csa_bib csa_birst rst vss vdd vss csa
-Ib vdd csa_bib 2u
-Ibr vdd csa_birst 100n
-Lb csa_bout csa_bin 1e9
+Iiref_b vdd csa_biref 1u
+Rref_b csa_biref vss 1G
+Cref_b csa_biref vss 1p
+Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn csa_bvr csa_bvth rst vdd vss bias
+XMdac_b csa_biu csa_biu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb csa_bin csa_bout csa_bib csa_birst rst pre vdd vss csa
+Lb csa_bout csa_bl 1e9
+Rlb csa_bl csa_bin {rdc}
 Cb test csa_bout 1
-XCLb csa_bout vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCa_b csa_bout csa_bnode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCb_b csa_bnode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
+Ra_b csa_bnode csa_bva 1G
 Cdet csa_bin vss {cdet}
 Rdet csa_bin vss 100G
 .ends
 
 Vdd vdd 0 {vdd}
 Vtest csa_test 0 0 ac 1
-Xcsa_open vdd 0 0 csa_test csa_loop
-Xcsa_preset vdd 0 vdd csa_test csa_loop
+Xcsa_open vdd 0 0 0 csa_test csa_loop
+Xcsa_preset vdd 0 vdd 0 csa_test csa_loop
+* The precharge switches set the DC point of this copy, so its inductors are left open. A DC
+* current through them stalls the transient below.
+Xcsa_precharge vdd 0 vdd vdd csa_test csa_loop rdc=1e15
 
 * OUTPUT SECTION AND SHAPER
 .param sh_ib0=2.025u sh_ib63=5.175u sh_xstep=0.718
@@ -84,7 +103,7 @@ Csh_next63 sh_out63 0 0.5p
 
 .control
 set num_threads=1
-save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk
+save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout xcsa_precharge.csa_ain xcsa_precharge.csa_aout xcsa_precharge.csa_bin xcsa_precharge.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk
 ac dec 40 10 1g
 
 * CSA
@@ -103,7 +122,11 @@ if csa_fc > 0 & csa_ph < 0
 end
 let csa_forward = v(xcsa_open.csa_aout)/v(xcsa_open.csa_ain)
 let csa_forward_db = db(csa_forward)
+let csa_gain_db = -1
 meas ac csa_gain_db find csa_forward_db at=10
+if csa_gain_db > 0
+  print csa_gain_db
+end
 
 * PRESET CLOSED
 let csa_preset_fc = -1
@@ -116,6 +139,19 @@ meas ac csa_preset_ph find csa_loopph at=csa_preset_fc
 if csa_preset_fc > 0 & csa_preset_ph < 0
   let csa_preset_pm_deg = 180 + csa_preset_ph
   print csa_preset_pm_deg
+end
+
+* PRECHARGE CLOSED
+let csa_precharge_fc = -1
+let csa_precharge_ph = 1
+let csa_pc_loopgain = -(v(xcsa_precharge.csa_aout)/v(xcsa_precharge.csa_ain))*(v(xcsa_precharge.csa_bin)/v(xcsa_precharge.csa_bout))
+let csa_pc_loopdb = db(csa_pc_loopgain)
+let csa_pc_loopph = cph(csa_pc_loopgain)*180/pi
+meas ac csa_precharge_fc when csa_pc_loopdb=0 fall=1
+meas ac csa_precharge_ph find csa_pc_loopph at=csa_precharge_fc
+if csa_precharge_fc > 0 & csa_precharge_ph < 0
+  let csa_precharge_pm_deg = 180 + csa_precharge_ph
+  print csa_precharge_pm_deg
 end
 
 * OUTPUT SECTION

@@ -398,7 +398,7 @@ T {input replica, same finger} 320 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1980 0 0 {name=MPRE W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 1 {name=l308 lab=in}
 C {lab_pin.sym} 500 1980 0 0 {name=l309 lab=pre}
-C {lab_pin.sym} 540 2010 0 1 {name=l310 lab=vrep}
+C {lab_pin.sym} 540 2010 0 1 {name=l310 lab=vpre}
 C {lab_pin.sym} 540 1980 0 1 {name=l311 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1980 0 0 {name=MPX W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1950 0 1 {name=l312 lab=out}
@@ -513,3 +513,8 @@ C {lab_pin.sym} 1280 2520 0 0 {name=l436 lab=rstb}
 C {lab_pin.sym} 1320 2550 0 1 {name=l437 lab=vbpf}
 C {lab_pin.sym} 1320 2520 0 1 {name=l438 lab=vdd}
 T {filter shorted during preset} 1340 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 2520 0 0 {name=RPRE W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 2490 0 0 {name=l480 lab=vpre}
+C {lab_pin.sym} 1560 2550 0 0 {name=l481 lab=vrep}
+C {lab_pin.sym} 1540 2520 0 0 {name=l482 lab=vss}
+T {100 kOhm, puts the precharge loop pole on in} 1600 2480 0 0 0.2 0.2 {}
