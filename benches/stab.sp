@@ -8,18 +8,16 @@ Loop stability: CSA with the preset open and closed, output section, shaper ring
 * The loop is broken at the amplifier input by using two copies of the csa. Copy a is driven at
 * its input and gives the csa_forward gain into the real load. Copy b is driven at its output and
 * gives the feedback ratio into the detector and the input device. Both keep their DC point
-* through a huge inductor from out to in.
-* Each copy has its own bias block on a bench reference, and X carries the shaper's input,
-* Ca into Cb at node A.
-.subckt csa_loop vdd vss rst pre test rdc=1m
+* through the csa's own reset, or through the precharge switches when they are closed. Each copy
+* has its own bias block on a bench reference, and X carries the shaper's input, Ca into Cb at
+* node A.
+.subckt csa_loop vdd vss rst pre test
 Iiref_a vdd csa_airef 1u
 Rref_a csa_airef vss 1G
 Cref_a csa_airef vss 1p
 Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vss bias
 XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa
-La csa_aout csa_al 1e9
-Rla csa_al csa_ain {rdc}
 Ca test csa_ain 1
 XCa_a csa_aout csa_anode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCb_a csa_anode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
@@ -31,8 +29,6 @@ Cref_b csa_biref vss 1p
 Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn csa_bvr csa_bvth rst vdd vss bias
 XMdac_b csa_biu csa_biu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xb csa_bin csa_bout csa_bib csa_birst rst pre vdd vss csa
-Lb csa_bout csa_bl 1e9
-Rlb csa_bl csa_bin {rdc}
 Cb test csa_bout 1
 XCa_b csa_bout csa_bnode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCb_b csa_bnode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
@@ -45,9 +41,7 @@ Vdd vdd 0 {vdd}
 Vtest csa_test 0 0 ac 1
 Xcsa_open vdd 0 0 0 csa_test csa_loop
 Xcsa_preset vdd 0 vdd 0 csa_test csa_loop
-* The precharge switches set the DC point of this copy, so its inductors are left open. A DC
-* current through them stalls the transient below.
-Xcsa_precharge vdd 0 vdd vdd csa_test csa_loop rdc=1e15
+Xcsa_precharge vdd 0 vdd vdd csa_test csa_loop
 
 * OUTPUT SECTION AND SHAPER
 .param sh_ib0=2.025u sh_ib63=5.175u sh_xstep=0.718
