@@ -291,13 +291,29 @@ C {lab_pin.sym} 780 1590 0 0 {name=l510 lab=vcm_3}
 C {lab_pin.sym} 780 1650 0 0 {name=l511 lab=vcm}
 C {lab_pin.sym} 760 1620 0 0 {name=l512 lab=vss}
 T {vcm filter, 12 MOhm} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1620 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1620 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1040 1590 0 0 {name=l513 lab=vcm}
 C {lab_pin.sym} 1040 1650 0 0 {name=l514 lab=vss}
-T {20 pF, 660 Hz} 1080 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1620 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5.5 pF, 2.4 kHz, settles within the preset} 1080 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1620 0 0 {name=MSF W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1590 0 1 {name=l515 lab=vcm_tap}
 C {lab_pin.sym} 1280 1620 0 0 {name=l516 lab=rst}
 C {lab_pin.sym} 1320 1650 0 1 {name=l517 lab=vcm}
 C {lab_pin.sym} 1320 1620 0 1 {name=l518 lab=vss}
 T {filter shorted during preset} 1340 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l701 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l702 lab=rst}
+C {lab_pin.sym} 20 1830 0 1 {name=l703 lab=rstb}
+C {lab_pin.sym} 20 1800 0 1 {name=l704 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1800 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 1 {name=l705 lab=rstb}
+C {lab_pin.sym} 240 1800 0 0 {name=l706 lab=rst}
+C {lab_pin.sym} 280 1830 0 1 {name=l707 lab=vss}
+C {lab_pin.sym} 280 1800 0 1 {name=l708 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MSFD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l709 lab=vcm}
+C {lab_pin.sym} 500 1800 0 0 {name=l710 lab=rstb}
+C {lab_pin.sym} 540 1830 0 1 {name=l711 lab=vcm}
+C {lab_pin.sym} 540 1800 0 1 {name=l712 lab=vss}
+T {half-size dummy} 560 1760 0 0 0.2 0.2 {}

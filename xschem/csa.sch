@@ -166,16 +166,16 @@ C {sky130_fd_pr/res_high_po.sym} 260 720 0 0 {name=RF W=0.35 L=4000 model=res_hi
 C {lab_pin.sym} 260 690 0 0 {name=l117 lab=ib}
 C {lab_pin.sym} 260 750 0 0 {name=l118 lab=ibf}
 C {lab_pin.sym} 240 720 0 0 {name=l119 lab=vss}
-T {ib filter, 20 kHz} 300 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CFIL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {ib filter, 5 kHz} 300 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CFIL model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 520 690 0 0 {name=l120 lab=ibf}
 C {lab_pin.sym} 520 750 0 0 {name=l121 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 720 0 0 {name=MFS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 690 0 1 {name=l122 lab=ib}
-C {lab_pin.sym} 760 720 0 0 {name=l123 lab=pre}
+C {lab_pin.sym} 760 720 0 0 {name=l123 lab=rst}
 C {lab_pin.sym} 800 750 0 1 {name=l124 lab=ibf}
 C {lab_pin.sym} 800 720 0 1 {name=l125 lab=vss}
-T {filter bypass while pre} 840 680 0 0 0.2 0.2 {}
+T {filter bypass while rst} 840 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=MPCB W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 1020 720 0 0 {name=l127 lab=vpc}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1060 720 0 1 {name=l129 lab=vdd}
 T {sets fold 0.25 V below vdd} 1100 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 720 0 0 {name=MPN W=2.9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 690 0 1 {name=l130 lab=vdd}
-C {lab_pin.sym} 1280 720 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} 1280 720 0 0 {name=l131 lab=vbpf}
 C {lab_pin.sym} 1320 750 0 1 {name=l132 lab=vnc}
 C {lab_pin.sym} 1320 720 0 1 {name=l133 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MNCB W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 780 2190 0 0 {name=l341 lab=rp3}
 C {lab_pin.sym} 760 2160 0 0 {name=l342 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1040 2160 0 0 {name=RP3 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2130 0 0 {name=l343 lab=rp3}
-C {lab_pin.sym} 1040 2190 0 0 {name=l344 lab=in}
+C {lab_pin.sym} 1040 2190 0 0 {name=l344 lab=pin}
 C {lab_pin.sym} 1020 2160 0 0 {name=l345 lab=vss}
 C {capa.sym} 1300 2160 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1300 2130 0 0 {name=l346 lab=in}
@@ -507,14 +507,38 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2520 0 0 {name=CVB model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1040 2490 0 0 {name=l433 lab=vdd}
 C {lab_pin.sym} 1040 2550 0 0 {name=l434 lab=vbpf}
 T {20 pF to vdd, 660 Hz} 1080 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2520 0 0 {name=MSVB W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2490 0 1 {name=l435 lab=vbp}
-C {lab_pin.sym} 1280 2520 0 0 {name=l436 lab=rstb}
-C {lab_pin.sym} 1320 2550 0 1 {name=l437 lab=vbpf}
-C {lab_pin.sym} 1320 2520 0 1 {name=l438 lab=vdd}
-T {filter shorted during preset} 1340 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 2520 0 0 {name=RPRE W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 2490 0 0 {name=l480 lab=vpre}
 C {lab_pin.sym} 1560 2550 0 0 {name=l481 lab=vrep}
 C {lab_pin.sym} 1540 2520 0 0 {name=l482 lab=vss}
 T {100 kOhm, puts the precharge loop pole on in} 1600 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MSVN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l601 lab=vbp}
+C {lab_pin.sym} -20 2700 0 0 {name=l602 lab=rst}
+C {lab_pin.sym} 20 2730 0 1 {name=l603 lab=vbpf}
+C {lab_pin.sym} 20 2700 0 1 {name=l604 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2700 0 0 {name=MSVP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2670 0 1 {name=l605 lab=vbp}
+C {lab_pin.sym} 240 2700 0 0 {name=l606 lab=rstb}
+C {lab_pin.sym} 280 2730 0 1 {name=l607 lab=vbpf}
+C {lab_pin.sym} 280 2700 0 1 {name=l608 lab=vdd}
+T {vbp filter shorted during preset} 40 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2700 0 0 {name=MSI W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2670 0 1 {name=l609 lab=in}
+C {lab_pin.sym} 760 2700 0 0 {name=l610 lab=rst}
+C {lab_pin.sym} 800 2730 0 1 {name=l611 lab=pin}
+C {lab_pin.sym} 800 2700 0 1 {name=l612 lab=vss}
+T {opens the preset string at in, so its noise stays off in} 820 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2700 0 0 {name=MSID W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2670 0 1 {name=l613 lab=in}
+C {lab_pin.sym} 1280 2700 0 0 {name=l614 lab=rstb}
+C {lab_pin.sym} 1320 2730 0 1 {name=l615 lab=in}
+C {lab_pin.sym} 1320 2700 0 1 {name=l616 lab=vss}
+T {half-size dummy} 1340 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2880 0 0 {name=CVNC model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l650 lab=vnc}
+C {lab_pin.sym} 0 2910 0 0 {name=l651 lab=vss}
+T {quiets the cascode gates} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2880 0 0 {name=CVPC model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 260 2850 0 0 {name=l652 lab=vdd}
+C {lab_pin.sym} 260 2910 0 0 {name=l653 lab=vpc}
