@@ -1,4 +1,4 @@
-Loop stability: CSA with the preset open and closed, output section, shaper ringing
+Loop stability: CSA with the preset and the precharge open and closed, output section, shaper ringing
 .param cdet=5p
 * Gear integration, because the shapers' transient converges slowly under the trapezoidal rule at slow_cold
 .option method=gear
