@@ -27,8 +27,9 @@ had no valid figure for it.
   precharge loop moves to in, 100 kOhm times the detector and the input gate, and the X side
   stays fast. The two-copy break is then valid within a few degrees: forcing in loads X with
   about 9 kOhm instead of 10 kOhm, so the loop gain reads about 9% low.
-- The precharge still settles in and X within about 1 us at 10 pF, and its DC error is the
-  input leakage times 100 kOhm, well under a microvolt.
+- At 10 pF, in is within 40 uV of vrep and X within 0.2 uV at the end of a 1.5 us precharge
+  (scratch start-up deck, tt, slow_hot, slow_cold and fast_cold). The DC error is the input
+  leakage times 100 kOhm, under a microvolt.
 
 The stab bench had a second fault of its own. Its copies kept their DC point through 1e9 H
 inductors from X to in. In the precharge copy a DC current of 350 nA flowed through them,
@@ -38,12 +39,12 @@ from the precharge switches, and the inductors are gone.
 
 ## Results
 
-`stab` bench, schematic, commit 2b5d1c0, CSA biased from `bias`, X loaded by Ca (0.40 pF)
+`stab` bench, schematic, commit 7991e0a, CSA biased from `bias`, X loaded by Ca (0.40 pF)
 into Cb (0.63 pF).
 
 | corner | csa_precharge_pm_deg, 2 pF | 10 pF |
 |---|---|---|
-| tt | PC_TT2 | PC_TT10 |
-| slow_hot | PC_SH2 | PC_SH10 |
-| slow_cold | PC_SC2 | PC_SC10 |
-| fast_cold | PC_FC2 | PC_FC10 |
+| tt | 97.4 | 98.3 |
+| slow_hot | 97.2 | 98.2 |
+| slow_cold | 99.8 | 99.1 |
+| fast_cold | 96.8 | 98.1 |
