@@ -317,3 +317,4 @@ C {lab_pin.sym} 500 1800 0 0 {name=l710 lab=rstb}
 C {lab_pin.sym} 540 1830 0 1 {name=l711 lab=vcm}
 C {lab_pin.sym} 540 1800 0 1 {name=l712 lab=vss}
 T {half-size dummy} 560 1760 0 0 0.2 0.2 {}
+T {rstb for the dummy} 40 1760 0 0 0.2 0.2 {}

@@ -538,7 +538,7 @@ T {half-size dummy} 1340 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2880 0 0 {name=CVNC model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 2850 0 0 {name=l650 lab=vnc}
 C {lab_pin.sym} 0 2910 0 0 {name=l651 lab=vss}
-T {quiets the cascode gates} 40 2840 0 0 0.2 0.2 {}
+T {quiets the cascode gates, 9 pF on vnc, 5.5 pF on vpc} 40 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2880 0 0 {name=CVPC model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 260 2850 0 0 {name=l652 lab=vdd}
 C {lab_pin.sym} 260 2910 0 0 {name=l653 lab=vpc}
