@@ -33,12 +33,14 @@ xdacg d0 d1 d2 d3 d4 d5 iug tuneg ibg enable 0 vdd 0 dac
 vtuneg tuneg 0 {vdd-0.6}
 xrepg gsp gsn gvr gout ibg grst gchop vdd 0 replica
 
-* INTEGRATING COPY, TAPS THROUGH 300 KOHM
+* INTEGRATING COPY, TAPS OF THE STRING
+* At every chop edge each pair gate takes its charge from the other tap, so vs sags and
+* recovers through the string segment between vsp and vsn (75 kOhm at 2 uA).
 vtsp tsp 0 {0.625*ratio}
 vtsn tsn 0 {0.475*ratio}
 vtvr tvr 0 {0.47*ratio}
-rtsp tsp vsp 300k
-rtsn tsn vsn 300k
+rtsp tsp vsp 40k
+rtsn tsn vsn 40k
 rtvr tvr vr 300k
 vrst rstx 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 4.5u 0 4.502u {vdd})
 rrst rstx rst 100
@@ -53,12 +55,12 @@ ccmp out 0 20f ; comparator input
 set num_threads=1
 save i(vhold) i(vtuneg) v(out) v(vsp) v(vsn) v(vr)
 
-* LARGE AGAINST SMALL SIGNAL AND LEAK AT CODES 0 32 63
+* LARGE AGAINST SMALL SIGNAL AND LEAK AT CODES 0 24 32 63
 * Single operating points rather than a fine sweep: in the hsa mode every
 * sweep point of this deck needs hundreds of iterations.
 set worst = 0
 set worst_leak = 1e9
-foreach code 0 32 63
+foreach code 0 24 32 63
   let bits = vector(6)
   let k = $code
   let bits[0] = k - 2*floor(k/2)
@@ -129,11 +131,14 @@ meas tran vhalf find v(out) at=2.499u
 meas tran vend find v(out) at=3.999u
 meas tran vpinp find v(vsp) at=2u
 meas tran vpinn find v(vsn) at=2u
-meas tran vrpin find v(vr) at=4.9u
+meas tran vrpin find v(vr) at=4.99u
+meas tran vback find v(out) at=4.999u
 let chopped = vend - vstart
 let first_half = vhalf - vstart
 let vpin = vpinp - vpinn
 let reset_offset = (vstart - vrpin)*1e3
+let reset_error = abs(vback - vrpin)*1e3
+set reset_error = "$&reset_error"
 set chopped = "$&chopped"
 set first_half = "$&first_half"
 set vpin = "$&vpin"
@@ -164,6 +169,7 @@ if ideal > 0.05
   echo "unchopped_error_pct = $&plain_error"
   echo "vs_at_pins_v = $vpin"
   echo "reset_offset_mv = $reset_offset"
+  echo "reset_error_mv = $reset_error"
 end
 .endc
 .end
