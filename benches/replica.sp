@@ -26,12 +26,13 @@ vdiff dif 0 0.15
 esp gsp 0 vol='0.55*ratio + v(dif)/2'
 esn gsn 0 vol='0.55*ratio - v(dif)/2'
 vgr gvr 0 {0.47*ratio}
+vgth gvth 0 {0.91*ratio}
 vhold gout 0 {0.69*ratio}
 vgrst grst 0 0
 vgchop gchop 0 0
 xdacg d0 d1 d2 d3 d4 d5 iug tuneg ibg enable 0 vdd 0 dac
 vtuneg tuneg 0 {vdd-0.6}
-xrepg gsp gsn gvr gout ibg grst gchop vdd 0 replica
+xrepg gsp gsn gvr gvth gout gref ibg grst gchop vdd 0 replica
 
 * INTEGRATING COPY, TAPS OF THE STRING
 * At every chop edge each pair gate takes its charge from the other tap, so vs sags and
@@ -39,21 +40,24 @@ xrepg gsp gsn gvr gout ibg grst gchop vdd 0 replica
 vtsp tsp 0 {0.625*ratio}
 vtsn tsn 0 {0.475*ratio}
 vtvr tvr 0 {0.47*ratio}
+vtvth tvth 0 {0.91*ratio}
 rtsp tsp vsp 40k
 rtsn tsn vsn 40k
 rtvr tvr vr 300k
+rtvth tvth vth 300k
 vrst rstx 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 4.5u 0 4.502u {vdd})
 rrst rstx rst 100
 vchop chopx 0 pwl(0 0 2.5u 0 2.502u {vdd} 4.5u {vdd} 4.502u 0)
 rchop chopx chop 100
 xdaci d0 d1 d2 d3 d4 d5 iui tunei ibi enable 0 vdd 0 dac
 vtunei tunei 0 {vdd-0.6}
-xrepi vsp vsn vr out ibi rst chop vdd 0 replica
-ccmp out 0 20f ; comparator input
+xrepi vsp vsn vr vth out ref ibi rst chop vdd 0 replica
+ccmp out 0 20f ; comparator inputs
+ccmpref ref 0 20f
 
 .control
 set num_threads=1
-save i(vhold) i(vtuneg) v(out) v(vsp) v(vsn) v(vr)
+save i(vhold) i(vtuneg) v(out) v(ref) v(vsp) v(vsn) v(vr) v(vth)
 
 * LARGE AGAINST SMALL SIGNAL AND LEAK AT CODES 0 24 32 63
 * Single operating points rather than a fine sweep: in the hsa mode every
@@ -133,6 +137,10 @@ meas tran vpinp find v(vsp) at=2u
 meas tran vpinn find v(vsn) at=2u
 meas tran vrpin find v(vr) at=4.99u
 meas tran vback find v(out) at=4.999u
+meas tran vrefend find v(ref) at=3.999u
+meas tran vthpin find v(vth) at=3.999u
+let window = (vrefend - vstart)/(vthpin - vrpin)
+set window = "$&window"
 let chopped = vend - vstart
 let first_half = vhalf - vstart
 let vpin = vpinp - vpinn
@@ -144,24 +152,38 @@ set first_half = "$&first_half"
 set vpin = "$&vpin"
 set reset_offset = "$&reset_offset"
 
-* UNCHOPPED, BOTH DIRECTIONS
-* The offset-free swing is the mean of an upward run from vr and a downward run from vth.
-alter vchop pwl = [ 0 0 5u 0 ]
-tran 5n 5u
-meas tran upstart find v(out) at=0.999u
-meas tran upend find v(out) at=3.999u
-let up = upend - upstart
-set up = "$&up"
-alter vtsp dc = 0.475*ratio
-alter vtsn dc = 0.625*ratio
-alter vtvr dc = 0.91*ratio
-tran 5n 5u
-meas tran downstart find v(out) at=0.999u
-meas tran downend find v(out) at=3.999u
-let ideal = ($up + downstart - downend)/2
+* UNCHOPPED, BOTH DIRECTIONS, IN EACH CHOP STATE
+* The offset-free swing of one state is the mean of an upward run from vr and a downward
+* run from vth. The two states differ in gm by the unit's own mismatch, so the ideal for
+* the chopped window is the mean of both.
+set ideal_sum = 0
+foreach state 0 1
+  let level = supply*$state
+  alter vchop pwl = [ 0 $&level 5u $&level ]
+  alter vtsp dc = 0.625*ratio
+  alter vtsn dc = 0.475*ratio
+  alter vtvr dc = 0.47*ratio
+  tran 5n 5u
+  meas tran upstart find v(out) at=0.999u
+  meas tran upend find v(out) at=3.999u
+  let up = upend - upstart
+  set up = "$&up"
+  alter vtsp dc = 0.475*ratio
+  alter vtsn dc = 0.625*ratio
+  alter vtvr dc = 0.91*ratio
+  tran 5n 5u
+  meas tran downstart find v(out) at=0.999u
+  meas tran downend find v(out) at=3.999u
+  let ideal_sum = $ideal_sum + ($up + downstart - downend)/2
+  set ideal_sum = "$&ideal_sum"
+  if $state = 0
+    set up_plain = "$up"
+  end
+end
+let ideal = $ideal_sum/2
 if ideal > 0.05
   let chop_error = ($chopped/ideal - 1)*100
-  let plain_error = ($up/ideal - 1)*100
+  let plain_error = ($up_plain/ideal - 1)*100
   echo "swing_c32_v = $chopped"
   echo "first_half_c32_v = $first_half"
   echo "ideal_swing_c32_v = $&ideal"
@@ -170,6 +192,8 @@ if ideal > 0.05
   echo "vs_at_pins_v = $vpin"
   echo "reset_offset_mv = $reset_offset"
   echo "reset_error_mv = $reset_error"
+  let level_error = ($window - 1)*100
+  echo "level_error_pct = $&level_error"
 end
 .endc
 .end

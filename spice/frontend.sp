@@ -24,11 +24,7 @@ xshaper x out va vcm itune csa_rst_b vdd vss shaper
 * CALIBRATION
 * The replica leg is on for as long as the preset, which ends with calibration.
 xdac d0_b d1_b d2_b d3_b d4_b d5_b iu itune irep csa_rst_b csa_pre_b vdd vss dac
-xreplica vsp vsn vr rep_out irep rep_rst_b chop_b vdd vss replica
-xcomparator rep_out vth cmp_clk_b q_a vdd vss comparator
-
-* The comparator's kickback lifts the poly tap of vth by millivolts without this
-xcvth1 vth vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mf=1 m=1
-xcvth2 vth vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mf=1 m=1
+xreplica vsp vsn vr vth rep_out rep_ref irep rep_rst_b chop_b vdd vss replica
+xcomparator rep_out rep_ref cmp_clk_b q_a vdd vss comparator
 
 .ends frontend

@@ -1,5 +1,5 @@
 * replica gm-C integrator, chopped at mid-window
-.subckt replica vsp vsn vr out ib rst chop vdd vss
+.subckt replica vsp vsn vr vth out ref ib rst chop vdd vss
 
 * BIAS FROM THE DAC
 * Diode and leg are the shaper's own mirror devices, so that replica and ladder gm match by construction.
@@ -23,18 +23,45 @@ XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
 XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
 XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
 
-* VR BUFFER
-* The vr tap is a few hundred kOhm and the ota keeps pushing gm*vs during reset, so a two-stage
-* follower holds out at vr and recharges Crep within one clock cycle.
-XMBP first vr buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBN buffold vrbuf buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* LEVEL BUFFER
+* One follower sets out to vr during reset and drives ref from vth while out integrates, so its
+* offset appears at both ends of the swing and cancels.
+XMBP first bufin buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBN buffold level buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBMD buffold buffold vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBMO first buffold vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBSRC vrbuf ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; four times XMBUF
-XMBCS vrbuf first vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; density of the mirror, no systematic offset
-XCCOMP first vrbuf sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1 ; Miller
+XMBSRC level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; four times XMBUF
+XMBCS level first vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; density of the mirror, no systematic offset
+XCCOMP first level sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1 ; Miller
+Cwlevel level vss 5f ; wire estimate
+
+* CONTROL
+* The input select follows rst through a slow second inverter, so that the reset switch is
+* open before the buffer starts to move toward vth.
+XMIP rst_n rst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN rst_n rst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDP rst_d rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, for the delay
+XMDN rst_d rst_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* INPUT SELECT
+XMSRN bufin rst_d vr vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRP bufin rst_dn vr vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSTN bufin rst_dn vth vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSTP bufin rst_d vth vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEP rst_dn rst_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN rst_dn rst_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cwbufin bufin vss 5f ; wire estimate
 
 * RESET
-XMRST out rst vrbuf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm vs of the unit through it sets the reset offset
+XMRST out rst level vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm vs of the unit through it sets the reset offset
 Cwout out vss 5f ; wire estimate
+
+* REFERENCE TO THE COMPARATOR
+* ref holds on its plates during reset. Their 4 pF against Crep keeps the kickback of the two
+* comparator inputs alike.
+XMREFN ref rst_n level vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREFP ref rst level vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCREF1 ref vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+XCREF2 ref vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+Cwref ref vss 5f ; wire estimate
 .ends replica
