@@ -8,7 +8,7 @@ XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=1
 XMD3 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMD4 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML1 otaib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBUF buftail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; about twice irep
+XMBUF buftail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; about four times irep, slews Crep within the reset cycle
 Cwib otaib vss 5f ; wire estimate
 
 * INTEGRATOR
@@ -28,11 +28,12 @@ XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1 m=1
 * offset appears at both ends of the swing and cancels.
 XMBP first bufin buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBN buffold level buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBMD buffold buffold vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBMO first buffold vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBSRC level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; four times XMBUF
+XMBMD buffold buffold vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBMO first buffold vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBSRC level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; twice XMBUF
 XMBCS level first vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; density of the mirror, no systematic offset
-XCCOMP first level sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1 ; Miller
+XRZ first ccomp vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1 ; nulling resistor, the reset rang at slow_cold without it
+XCCOMP ccomp level sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1 ; Miller
 Cwlevel level vss 5f ; wire estimate
 
 * CONTROL
