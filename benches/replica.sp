@@ -168,6 +168,17 @@ foreach state 0 1
   meas tran upend find v(out) at=3.999u
   let up = upend - upstart
   set up = "$&up"
+  if $state = 0
+    let middle = 0.69*ratio
+    meas tran tmiddle when v(out)=middle rise=1
+    let before = tmiddle - 0.1u
+    let after = tmiddle + 0.1u
+    meas tran vbefore find v(out) at=before
+    meas tran vafter find v(out) at=after
+    let slope = (vafter - vbefore)/0.2u
+    let leak_error = (up/(slope*3u) - 1)*100
+    set leak_error = "$&leak_error"
+  end
   alter vtsp dc = 0.475*ratio
   alter vtsn dc = 0.625*ratio
   alter vtvr dc = 0.91*ratio
@@ -194,6 +205,7 @@ if ideal > 0.05
   echo "reset_error_mv = $reset_error"
   let level_error = ($window - 1)*100
   echo "level_error_pct = $&level_error"
+  echo "leak_error_pct = $leak_error"
 end
 .endc
 .end
