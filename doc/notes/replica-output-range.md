@@ -30,8 +30,10 @@ at 1.62 V. The linearity figure is the unit's own at vs = 0.15 V, which is expan
 The integration is hurt less than the small-signal figure suggests, because out leaves the
 bottom of its range within the first part of the window. The unchopped upward swing is 0.10 to
 0.20% short of the mid-swing slope times 3 us at code 32 over the four corners, and this part
-is taken up with Crep at tt. The large-signal excess is common to every corner to within about
-1%, except at the lowest codes at fast_cold.
+is taken up with Crep at tt. The large-signal excess is not. At the codes where each corner
+should trip it is 0.21% at fast_cold (code 13), 1.21% at tt (code 24), 1.34% at slow_cold
+(code 32) and 1.97% at slow_hot (code 45), so the search sets the ladder's small-signal gm
+apart by 1.8% over the corners (same bench and commit, codes 13 and 45 from a copy of its deck).
 
 ## Fix
 
