@@ -74,6 +74,7 @@ module cal_fsm_tb;
                 if (chop !== (free_cycles >= 4)) fail($sformatf("chop %b at edge %0d of the window", chop, free_cycles));
                 if (cmp_clk !== (free_cycles == 7)) fail($sformatf("cmp_clk %b at edge %0d of the window", cmp_clk, free_cycles));
                 if (chop && !cmp_clk) chopped++;
+
                 if (cycles <= 1 && !csa_pre) fail("precharge released early");
                 if (cycles > 2 && csa_pre) fail("precharge held too long");
                 if (!cal_done && !csa_rst) fail("preset released before done");

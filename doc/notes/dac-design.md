@@ -61,14 +61,14 @@ headers of the replica runs (not a project bench), dac.sch of commit 67bac0e.
 
 ## Compliance
 
-At code 63 with the outputs loaded by PMOS LVT diodes (two of W = 8 um, L = 4 um on itune, as
-in the present shaper, and four on irep, as in the replica), the same deck gave:
+At code 63 with itune loaded by two PMOS LVT diodes of W = 8 um, L = 4 um, as in the shaper of
+this branch, the same deck gave:
 
 | figure | tt | slow_cold | slow_hot |
 |---|---|---|---|
-| itune output (V) | 1.103 | 0.812 | SH_NODE |
-| unit drain, VDS against VDSAT (V) | 0.907, 0.079 | 0.686, 0.074 | SH_UNIT |
-| output switch, VDS against VDSAT (V) | 0.153, 0.066 | 0.087, 0.066 | SH_SWITCH |
+| itune output (V) | 1.103 | 0.812 | 0.932 |
+| unit drain, VDS against VDSAT (V) | 0.907, 0.079 | 0.686, 0.074 | 0.734, 0.093 |
+| output switch, VDS against VDSAT (V) | 0.153, 0.066 | 0.087, 0.066 | 0.152, 0.081 |
 
 The units keep more than 0.6 V of margin. The output switch, which only passes the current,
 is 21 mV from the edge of saturation at slow_cold, where the diode's VSG is largest. A shaper
