@@ -22,5 +22,5 @@ Nothing in the replica. The testbench now feeds vsp and vsn through 40 kOhm each
 close to the 75 kOhm of string between the two taps in the first-cut bias block, and the
 chopped swing then lands 0.09% short at tt (commit cef5c04). The bias block must keep the
 resistance between vsp and vsn, including any filter resistor left in series during
-calibration, near that value. Each 100 kOhm more between the taps costs roughly 0.15% of
+calibration, near that value. Each 100 kOhm more between the taps costs roughly 0.2% of
 peaking time.
