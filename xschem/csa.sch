@@ -489,20 +489,20 @@ T {rdrain one low-density VGS below vrep} 1080 2300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2520 0 0 {name=RVB0 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2490 0 0 {name=l421 lab=vbp}
 C {lab_pin.sym} 0 2550 0 0 {name=l422 lab=vb1}
-C {lab_pin.sym} -20 2520 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} -20 2520 0 0 {name=l423 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 260 2520 0 0 {name=RVB1 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 2490 0 0 {name=l424 lab=vb1}
 C {lab_pin.sym} 260 2550 0 0 {name=l425 lab=vb2}
-C {lab_pin.sym} 240 2520 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 240 2520 0 0 {name=l426 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 520 2520 0 0 {name=RVB2 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 2490 0 0 {name=l427 lab=vb2}
 C {lab_pin.sym} 520 2550 0 0 {name=l428 lab=vb3}
-C {lab_pin.sym} 500 2520 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 500 2520 0 0 {name=l429 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 780 2520 0 0 {name=RVB3 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 2490 0 0 {name=l430 lab=vb3}
 C {lab_pin.sym} 780 2550 0 0 {name=l431 lab=vbpf}
-C {lab_pin.sym} 760 2520 0 0 {name=l432 lab=vss}
-T {vbp filter, 12 MOhm} 40 2480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 2520 0 0 {name=l432 lab=vdd}
+T {vbp filter, 12 MOhm, over an n-well on vdd so that its substrate capacitance follows vdd} 40 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2520 0 0 {name=CVB model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {lab_pin.sym} 1040 2490 0 0 {name=l433 lab=vdd}
 C {lab_pin.sym} 1040 2550 0 0 {name=l434 lab=vbpf}
