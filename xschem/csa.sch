@@ -482,10 +482,10 @@ C {lab_pin.sym} 800 2370 0 1 {name=l415 lab=rgate}
 C {lab_pin.sym} 800 2340 0 1 {name=l416 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2340 0 0 {name=MCG W=20 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2310 0 1 {name=l417 lab=rgate}
-C {lab_pin.sym} 1020 2340 0 0 {name=l418 lab=vrep}
+C {lab_pin.sym} 1020 2340 0 0 {name=l418 lab=out}
 C {lab_pin.sym} 1060 2370 0 1 {name=l419 lab=rdrain}
 C {lab_pin.sym} 1060 2340 0 1 {name=l420 lab=vss}
-T {rdrain one low-density VGS below vrep} 1080 2300 0 0 0.2 0.2 {}
+T {rdrain one low-density VGS below out, so the replica VSD stays fixed} 1080 2300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2520 0 0 {name=RVB0 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2490 0 0 {name=l421 lab=vbp}
 C {lab_pin.sym} 0 2550 0 0 {name=l422 lab=vb1}
