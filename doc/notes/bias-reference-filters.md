@@ -42,14 +42,14 @@ resistors now set most of the remaining vcm noise.
 ## Results
 
 Scratch start-up deck (bias and csa, 10 pF, `rst` falling at 27 us with 2 ns edges), commit
-7991e0a.
+79292a8.
 
 | corner | vcm step at release, uV | vbpf step, uV | vbpf minus vbp after release, uV |
 |---|---|---|---|
-| tt | -13.6 | -18.4 | -143 |
-| slow_hot | -3.1 | -13.8 | -95 |
-| slow_cold | -3.2 | -17.7 | -91 |
-| fast_cold | -49.8 | -21.5 | -215 |
+| tt | -13.6 | -18.3 | -143 |
+| slow_hot | -3.0 | -13.8 | -95 |
+| slow_cold | -3.2 | -17.6 | -91 |
+| fast_cold | -49.7 | -21.4 | -215 |
 
 Node A steps 4.7 mV per fC, so if vcm reaches the ladder with the gain of node A, a 50 uV
 step is about 0.01 fC of equivalent charge.

@@ -52,7 +52,7 @@ The first cut (commit c709eee) gave 1150 e- from the CSA alone. Its largest grou
 
 ## Results
 
-Same method, commit 7991e0a, slow_hot, 5 pF.
+Same method, commit 79292a8, slow_hot, 5 pF.
 
 | group | e- |
 |---|---|
@@ -64,7 +64,7 @@ Same method, commit 7991e0a, slow_hot, 5 pF.
 | ib filter resistor and ib diode | 20 |
 | bias block | 7 |
 | preset string | 0 |
-| CSA total | 226 |
+| CSA total | 227 |
 
 The bias lines together (vbp, ib, cascode gates, sinks and the bias block) give about 135 e-
 against the plan's 150 e-, and the input device 147 e- against 150 e-. A larger MNCB would

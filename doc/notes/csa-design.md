@@ -36,7 +36,7 @@ PMOS reset of about 1.1 GOhm.
 
 - Reset: 9 units of `pfet_01v8_lvt` W = 1, L = 1 in series from X to in, wells on X. The gate
   rgate is tied to X by a 53 fF MIM and set by a replica of 14 parallel units of the same
-  device whose drains are held low (`csa-reset-tracking.md`).
+  device carrying irst/10, whose drains MCG holds one VGS below X (`csa-reset-tracking.md`).
 - Preset: an NMOS switch (W = 0.84) from X to a 12 MOhm `res_high_po` string, with a half-size
   dummy and a 0.25 pF MIM on the string side. The string reaches in through a second switch
   (MSI) with its own half-size dummy. With both open the string floats, so its thermal noise no
@@ -47,23 +47,27 @@ PMOS reset of about 1.1 GOhm.
 
 ## Results
 
-Schematic, commit 7991e0a. `csa` (1 fC, 5 pF) and `stab` through a scratch configuration that
+Schematic, commit 79292a8. `csa` (1 fC, 5 pF) and `stab` through a scratch configuration that
 holds the locked and crossing corners. X is loaded by Ca (0.40 pF) into Cb (0.63 pF), and the
 CSA is biased from `bias`.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
-| csa.decay_us | 91.0 | 99.1 | 107.3 | 85.6 | 45 to 180 |
-| X step, mV/fC | 12.01 | 10.57 | 10.55 | 13.76 | |
-| csa_pm_deg, 2 pF / 10 pF | 76.4 / 86.1 | 76.4 / 86.2 | 76.1 / 86.5 | 76.8 / 86.2 | 60 |
-| csa_preset_pm_deg, 2 pF / 10 pF | 83.8 / 90.9 | 84.2 / 90.7 | 84.1 / 90.6 | 83.9 / 91.9 | 60 |
-| csa_precharge_pm_deg, 2 pF / 10 pF | 97.4 / 98.3 | 97.2 / 98.2 | 99.8 / 99.1 | 96.8 / 98.1 | 60 |
-| csa_gain_db | 86.8 | 84.8 | 87.2 | 86.7 | 80 |
+| csa.decay_us | 87.7 | 95.5 | 104.1 | 81.9 | 45 to 180 |
+| X step, mV/fC | 11.99 | 10.55 | 10.56 | 13.74 | |
+| csa_pm_deg, 2 pF / 10 pF | 77.2 / 86.6 | 77.1 / 86.6 | 76.4 / 86.4 | 77.7 / 86.8 | 60 |
+| csa_preset_pm_deg, 2 pF / 10 pF | 84.1 / 91.3 | 84.4 / 91.0 | 84.1 / 90.4 | 84.3 / 92.3 | 60 |
+| csa_precharge_pm_deg, 2 pF / 10 pF | 97.4 / 98.3 | 97.2 / 98.2 | 99.7 / 99.1 | 96.8 / 98.1 | 60 |
+| csa_gain_db | 85.7 | 84.0 | 86.1 | 85.5 | 80 |
+| X from vdd at 260 kHz, dB | -29.1 | -29.9 | -30.5 | -28.0 | -26 (budget) |
+| X peak at 60 fC, V above baseline | 0.724 | 0.636 | 0.636 | 0.830 | |
+| return ramp after 60 fC, V/ms | 0.56 | 0.54 | 0.46 | 0.60 | |
 
 A scratch start-up run (10 pF, `pre` from 2.5 to 4 us, `rst` until 27 us, ideal control edges)
 gave in within 40 uV of vrep at the end of the precharge, an X step of 0.31 to 0.53 mV at
 the preset release and X within 7 uV of its 60 us value at 42 us, at tt, slow_hot, slow_cold
 and fast_cold.
 
-The return ramp after a large pulse and the supply rejection were not rerun after these
-changes.
+The supply rejection comes from a scratch AC deck (`csa-supply-rejection.md`) and the ramp
+from a scratch 1.5 ms transient after 60 fC, measured between 100 and 300 us. Noise is in
+`csa-bias-noise.md`.

@@ -39,12 +39,12 @@ from the precharge switches, and the inductors are gone.
 
 ## Results
 
-`stab` bench, schematic, commit 7991e0a, CSA biased from `bias`, X loaded by Ca (0.40 pF)
+`stab` bench, schematic, commit 79292a8, CSA biased from `bias`, X loaded by Ca (0.40 pF)
 into Cb (0.63 pF).
 
 | corner | csa_precharge_pm_deg, 2 pF | 10 pF |
 |---|---|---|
 | tt | 97.4 | 98.3 |
 | slow_hot | 97.2 | 98.2 |
-| slow_cold | 99.8 | 99.1 |
+| slow_cold | 99.7 | 99.1 |
 | fast_cold | 96.8 | 98.1 |

@@ -28,33 +28,38 @@ headroom for the irst sink at ss and 0 C.
 ## Fix
 
 - The 14 replica units keep their sources and wells on X and their gates on rgate, but their
-  drains go to a separate node, rdrain. MCG, an LVT NMOS with its gate on vrep (the precharge
-  replica, one input VGS above vss), holds rdrain about 0.14 to 0.18 V above vss, so every
-  replica unit has at least 0.15 V of VSD and stays saturated at every corner.
+  drains go to a separate node, rdrain. MCG, a wide LVT NMOS with its gate on X, holds rdrain
+  one low-density VGS below X, so every replica unit has at least 0.15 V of VSD and stays
+  saturated at every corner.
 - Two irst/10 units sink 20 nA from rdrain, and a PMOS mirror (MPRD, MPRU) sources irst/10 into
   rgate, which MCG passes on to rdrain. The replica therefore carries the difference, 10 nA,
   and the loop puts rgate wherever that needs, 83 mV above X at ff and 85 C.
 - The loop's dominant pole is rgate (high impedance, with CC and the gates on it), and the
-  source of MCG is the fast node. After a 1 fC step rgate follows X within about 0.5 us with no
-  overshoot (tt).
+  source of MCG is the fast node. After a 1 fC step (12 mV on X) the reset's VSG, X minus
+  rgate, stays within 1.2 mV of its 145 mV rest value (tt).
 - The replica current per unit fell from 0.67 to 0.55 nA at tt, so the decay rose to 148 us
-  with 13 series units. The stack now has 9 units, which puts tt at 91 us.
+  with 13 series units. The stack now has 9 units, which puts tt near 90 us.
+- MCG first had its gate on vrep, a fixed level. The replica's VSD then grew with X, DIBL
+  raised its current, and the loop weakened the reset while X was high. After 60 fC X returned
+  at 0.29 V/ms at tt, against 0.68 V/ms for the first cut (scratch 1.5 ms transient). With the
+  gate on X the replica's VSD stays fixed and the return is 0.56 V/ms. This costs about 1 dB of open-loop
+  gain, because the two rdrain sink units now follow X and their output conductance loads it.
 
 The decay now follows UT/irst times Cf, and the spread over every locked and crossing corner
 is 1.5:1.
 
 ## Results
 
-`csa` bench (1 fC, 5 pF), schematic, commit 7991e0a, through the scratch crossing configuration.
+`csa` bench (1 fC, 5 pF), schematic, commit 79292a8, through the scratch crossing configuration.
 
 | corner | decay_us | X step, mV/fC |
 |---|---|---|
-| tt | 91.0 | 12.01 |
-| slow_hot | 99.1 | 10.57 |
-| slow_cold | 107.3 | 10.55 |
-| fast_cold | 85.6 | 13.76 |
-| ss, 0 C, 1.62 V, low passives | 85.2 | 13.72 |
-| ff, 85 C, 1.62 V, high passives | 92.6 | 10.55 |
-| ff, 85 C, 1.62 V, low passives | 73.2 | 13.67 |
-| ff, 0 C, 1.98 V, high passives | 108.0 | 10.57 |
-| ss, 85 C, 1.62 V, low passives | 78.7 | 13.74 |
+| tt | 87.7 | 11.99 |
+| slow_hot | 95.5 | 10.55 |
+| slow_cold | 104.1 | 10.56 |
+| fast_cold | 81.9 | 13.74 |
+| ss, 0 C, 1.62 V, low passives | 82.0 | 13.74 |
+| ff, 85 C, 1.62 V, high passives | 88.8 | 10.53 |
+| ff, 85 C, 1.62 V, low passives | 70.4 | 13.63 |
+| ff, 0 C, 1.98 V, high passives | 103.7 | 10.55 |
+| ss, 85 C, 1.62 V, low passives | 75.6 | 13.71 |

@@ -43,5 +43,5 @@ an n-well on vdd (body terminal on vdd), and vbpf follows vdd to 99.99%.
 | slow_cold | -26.3 | -30.5 |
 | fast_cold | -29.3 | -28.0 |
 
-The second column is from the scratch AC deck at the commit that put the resistor body on vdd.
+Both columns are from the scratch AC deck, the second at commit 79292a8.
 
