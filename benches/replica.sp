@@ -1,8 +1,6 @@
 replica testbench: large-signal against small-signal gm, leak, chopped integration
 .include $ROOT/spice/replica.sp
-.param ratio={vdd/1.8}
 .csparam supply={vdd}
-.csparam ratio={vdd/1.8}
 
 * SUPPLY AND REFERENCES
 * Each DAC copy gets its own 50 nA, because two references on one iu node halve the units.
@@ -11,6 +9,12 @@ irefg vdd iug 50n
 rrefg vdd iug 1g
 irefi vdd iui 50n
 rrefi vdd iui 1g
+
+* STRING SCALE
+* The bias string is fed by a copy of iref, so its taps follow the sheet resistance of
+* res_high_po. This resistor gives 23.31 kOhm at tt, and every level below is scaled by it.
+istring 0 scale 1u
+xrscale scale 0 0 sky130_fd_pr__res_high_po W=1.41 L=100 mult=1 m=1
 
 * CODE, FULL-SWING DIGITAL
 vd0 d0 0 0
@@ -23,11 +27,12 @@ ven enable 0 {vdd}
 
 * GM COPY, INPUTS ON VCM, OUTPUT HELD AT MID-SWING
 vdiff dif 0 0.15
-esp gsp 0 vol='0.55*ratio + v(dif)/2'
-esn gsn 0 vol='0.55*ratio - v(dif)/2'
-vgr gvr 0 {0.47*ratio}
-vgth gvth 0 {0.91*ratio}
-vhold gout 0 {0.69*ratio}
+vgcm gcm 0 0.55
+esp gsp gcm dif 0 0.5
+esn gsn gcm dif 0 -0.5
+vgr gvr 0 0.47
+vgth gvth 0 0.91
+vhold gout 0 0.69
 vgrst grst 0 0
 vgchop gchop 0 0
 xdacg d0 d1 d2 d3 d4 d5 iug tuneg ibg enable 0 vdd 0 dac
@@ -37,10 +42,10 @@ xrepg gsp gsn gvr gvth gout gref ibg grst gchop vdd 0 replica
 * INTEGRATING COPY, TAPS OF THE STRING
 * At every chop edge each pair gate takes its charge from the other tap, so vs sags and
 * recovers through the string segment between vsp and vsn (75 kOhm at 2 uA).
-vtsp tsp 0 {0.625*ratio}
-vtsn tsn 0 {0.475*ratio}
-vtvr tvr 0 {0.47*ratio}
-vtvth tvth 0 {0.91*ratio}
+vtsp tsp 0 0.625
+vtsn tsn 0 0.475
+vtvr tvr 0 0.47
+vtvth tvth 0 0.91
 rtsp tsp vsp 40k
 rtsn tsn vsn 40k
 rtvr tvr vr 300k
@@ -57,7 +62,20 @@ ccmpref ref 0 20f
 
 .control
 set num_threads=1
-save i(vhold) i(vtuneg) v(out) v(ref) v(vsp) v(vsn) v(vr) v(vth)
+save i(vhold) i(vtuneg) v(out) v(ref) v(vsp) v(vsn) v(vr) v(vth) v(scale)
+
+* LEVELS AT THIS CORNER
+op
+let ratio_now = v(scale)/23.31e-3
+set ratio = "$&ratio_now"
+echo "string_scale = $ratio"
+alter vgcm dc = 0.55*$ratio
+alter vgr dc = 0.47*$ratio
+alter vgth dc = 0.91*$ratio
+alter vtsp dc = 0.625*$ratio
+alter vtsn dc = 0.475*$ratio
+alter vtvr dc = 0.47*$ratio
+alter vtvth dc = 0.91*$ratio
 
 * LARGE AGAINST SMALL SIGNAL AND LEAK AT CODES 0 24 32 63
 * Single operating points rather than a fine sweep: in the hsa mode every
@@ -85,7 +103,7 @@ foreach code 0 24 32 63
   alter vd4 dc = level
   let level = supply*bits[5]
   alter vd5 dc = level
-  alter vhold dc = 0.69*ratio
+  alter vhold dc = 0.69*$ratio
 
   dc vdiff -0.002 0.002 0.002
   let iout = i(vhold)
@@ -110,9 +128,9 @@ foreach code 0 24 32 63
   * output conductance over the integration range, vs = 0.15 V
   let i_high = i(vhold)
   set i_high = "$&i_high"
-  alter vhold dc = 0.47*ratio
+  alter vhold dc = 0.47*$ratio
   op
-  let go = abs($i_high - i(vhold))/(0.22*ratio)
+  let go = abs($i_high - i(vhold))/(0.22*$ratio)
   let leak = $gm_small/go
   echo "gm_ro_c$code = $&leak"
   if leak < $worst_leak
@@ -141,6 +159,8 @@ meas tran vrefend find v(ref) at=3.999u
 meas tran vthpin find v(vth) at=3.999u
 let window = (vrefend - vstart)/(vthpin - vrpin)
 set window = "$&window"
+let span = vthpin - vrpin
+set span = "$&span"
 let chopped = vend - vstart
 let first_half = vhalf - vstart
 let vpin = vpinp - vpinn
@@ -160,28 +180,28 @@ set ideal_sum = 0
 foreach state 0 1
   let level = supply*$state
   alter vchop pwl = [ 0 $&level 5u $&level ]
-  alter vtsp dc = 0.625*ratio
-  alter vtsn dc = 0.475*ratio
-  alter vtvr dc = 0.47*ratio
+  alter vtsp dc = 0.625*$ratio
+  alter vtsn dc = 0.475*$ratio
+  alter vtvr dc = 0.47*$ratio
   tran 5n 5u
   meas tran upstart find v(out) at=0.999u
   meas tran upend find v(out) at=3.999u
   let up = upend - upstart
   set up = "$&up"
   if $state = 0
-    let middle = 0.69*ratio
+    let middle = 0.69*$ratio
     meas tran tmiddle when v(out)=middle rise=1
     let before = tmiddle - 0.1u
     let after = tmiddle + 0.1u
     meas tran vbefore find v(out) at=before
     meas tran vafter find v(out) at=after
     let slope = (vafter - vbefore)/0.2u
-    let leak_error = (up/(slope*3u) - 1)*100
+    let leak_error = (up - slope*3u)/$span*100
     set leak_error = "$&leak_error"
   end
-  alter vtsp dc = 0.475*ratio
-  alter vtsn dc = 0.625*ratio
-  alter vtvr dc = 0.91*ratio
+  alter vtsp dc = 0.475*$ratio
+  alter vtsn dc = 0.625*$ratio
+  alter vtvr dc = 0.91*$ratio
   tran 5n 5u
   meas tran downstart find v(out) at=0.999u
   meas tran downend find v(out) at=3.999u
@@ -191,10 +211,11 @@ foreach state 0 1
     set up_plain = "$up"
   end
 end
+* Errors are given in percent of vth - vr, the swing that the comparator judges.
 let ideal = $ideal_sum/2
 if ideal > 0.05
-  let chop_error = ($chopped/ideal - 1)*100
-  let plain_error = ($up_plain/ideal - 1)*100
+  let chop_error = ($chopped - ideal)/$span*100
+  let plain_error = ($up_plain - ideal)/$span*100
   echo "swing_c32_v = $chopped"
   echo "first_half_c32_v = $first_half"
   echo "ideal_swing_c32_v = $&ideal"

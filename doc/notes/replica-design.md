@@ -48,10 +48,11 @@ be checked again when the shaper is rebuilt on the new unit.
 
 ## Crep
 
-Crep is eight `cap_mim_m3_1` plates of 23.5 um, 9.0 pF in all. It follows from
-gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.71 uS), vs = 0.15 V,
-N T = 3 us and vth - vr = 0.44 V, plus the unit's 1.2% large-signal excess at vs = 0.15 V.
-The ratio to the shaper's C_unit is to be centred from a channel run at tt.
+Crep is eight `cap_mim_m3_1` plates of 22.55 um, 8.3 pF in all. It follows from
+gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.25 uS), vs = 0.15 V,
+N T = 3 us and vth - vr = 0.44 V, with the unit's 0.7% large-signal excess at vs = 0.15 V and
+the 2.6% that each chop edge costs (see the note on the chop edge). The ratio to the shaper's
+C_unit is to be centred from a channel run at tt.
 
 ## Level buffer
 
@@ -66,47 +67,53 @@ All of it follows irep, so the replica draws nothing when the DAC's `enable` is 
 
 ## Results
 
-Schematic, replica testbench (`benches/replica.sp`), commit 7c7f285. The gm figures are taken
-with out held at 0.69 V, inputs on 0.55 V, and the leak between out = 0.47 and 0.69 V. The
-transient is at code 32, with the vsp and vsn taps through 40 kOhm. The chop error compares
-the chopped swing with the offset-free swing, the mean of upward and downward unchopped runs
-in both chop states. The level error is the swing from the reset level to ref against
-vth - vr at the pins. The leak error compares the unchopped upward swing with the slope at
-mid-swing times 3 us.
+Schematic, replica testbench (`benches/replica.sp`), commit 99fb700, with the unit of
+`ota.sch` as merged at that commit. The gm figures are taken with out held at 0.69 V, inputs
+on 0.55 V, and the leak between out = 0.47 and 0.69 V. The transient is at code 32, with the
+vsp and vsn taps through 40 kOhm. The chop error compares the chopped swing with the
+offset-free swing, the mean of upward and downward unchopped runs in both chop states. The
+level error is the swing from the reset level to ref against vth - vr at the pins. The leak
+error compares the unchopped upward swing with the slope at mid-swing times 3 us.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gm at codes 0, 24, 32, 63 (uS) | 5.34, 8.71, 9.57, 12.37 | 5.29, 8.87, 9.79, 12.84 | 4.81, 7.89, 8.66, 11.18 | 5.76, 9.33, 10.23, 13.14 |
-| large over small-signal gm, worst code (%) | 2.34 (code 0) | 1.95 (code 0) | 2.07 (code 63) | 11.96 (code 0) |
-| gm ro, worst code | 72 (code 63) | 47 (code 63) | 12 (code 63) | 715 (code 63) |
-| gm ro at code 24 | 1397 | 897 | 96 | 2244 |
-| swing in 3 us at code 32 (V) | 0.484 | 0.396 | 0.352 | 0.644 |
-| chop error (%) | -0.106 | -0.166 | +0.054 | -0.072 |
-| unchopped error (%) | +0.076 | +0.050 | +0.201 | +0.144 |
-| level error (%) | -0.122 | +0.035 | +0.205 | -0.115 |
-| leak error (%) | -0.199 | -0.185 | -0.102 | -0.187 |
-| out during reset above the vr tap (mV) | 0.64 | 0.36 | -0.61 | 0.63 |
+| gm at codes 0, 24, 32, 63 (uS) | 4.93, 8.25, 9.08, 11.83 | 4.89, 8.38, 9.28, 11.98 | 4.42, 7.47, 8.24, 10.66 | 5.31, 8.81, 9.68, 12.55 |
+| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.26, 0.67, 0.98, 1.45 | 3.59, 0.49, 0.79, 18.2 | 2.38, 1.13, 1.39, 6.59 | 3.95, 0.45, 0.77, 1.36 |
+| gm ro at codes 0, 24, 32, 63 | 5581, 4598, 4131, 1061 | 5102, 3733, 2938, 465 | 4588, 2120, 1086, 87 | 6301, 5129, 4935, 3146 |
+| swing in 3 us at code 32 (V) | 0.484 | 0.395 | 0.353 | 0.641 |
+| chop error (%) | -2.56 | -2.69 | -2.46 | -2.54 |
+| unchopped error (%) | +0.09 | +0.00 | +0.05 | +0.22 |
+| level error (%) | -0.13 | +0.05 | +0.12 | -0.11 |
+| leak error (%) | -0.18 | -0.17 | -0.33 | -0.19 |
+| out during reset above the vr tap (mV) | 0.68 | 0.32 | -0.27 | 0.60 |
+| run time, one thread | 43 s | 40 s | not timed | not timed |
 
 The bench's levels scale with vdd/1.8, so vs is 0.135 V at 1.62 V and 0.165 V at 1.98 V.
+From the code 32 swing against vth - vr, the search should end near code 24 at tt, 32 at
+slow_cold, 44 at slow_hot and 14 at fast_cold. A copy of the deck at those codes gave a
+large-signal excess of 0.67, 0.79, 1.55 and 0.28%.
 
-Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and seeds 1 to 10:
+Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and
+seeds 1 to 10:
 
 | figure | mean | sigma | range |
 |---|---|---|---|
-| chop error (%) | -0.128 | 0.087 | -0.266 to +0.015 |
-| unchopped error (%) | -0.296 | 2.09 | -3.20 to +3.96 |
-| level error (%) | -0.134 | 0.028 | -0.179 to -0.096 |
-| out during reset above the vr tap (mV) | 1.2 | 4.6 | -6.8 to +8.7 |
+| chop error (%) | MM_CHOP_MEAN | MM_CHOP_SIGMA | MM_CHOP_RANGE |
+| unchopped error (%) | MM_PLAIN_MEAN | MM_PLAIN_SIGMA | MM_PLAIN_RANGE |
+| level error (%) | MM_LEVEL_MEAN | MM_LEVEL_SIGMA | MM_LEVEL_RANGE |
+| out during reset above the vr tap (mV) | MM_RESET_MEAN | MM_RESET_SIGMA | MM_RESET_RANGE |
 
-Chopping takes the unit's offset from about 2.09% sigma of the swing to
-0.087%, and the level buffer's offset, which reaches 8.7 mV at the reset level,
-leaves 0.028% sigma at the comparator. The systematic chop and level errors are taken
-up when Crep is centred at tt. Their spread over the corners (-0.17 to +0.21%) remains.
+Chopping takes the unit's offset from MM_PLAIN_SIGMA% sigma of the swing to MM_CHOP_SIGMA%,
+and the level buffer's offset, which reaches MM_RESET_MAX mV at the reset level, leaves
+MM_LEVEL_SIGMA% sigma at the comparator. The systematic chop and level errors are taken up
+when Crep is centred at tt. Their spread over the corners (0.23% and 0.25%) remains.
 
 ## Open points
 
-- The large-signal gm at vs = 0.15 V departs from the small-signal gm by 1.1 to 2.3% over
-  codes and corners, and by 12% at fast_cold, code 0, against the 0.5% of the project row
-  `replica_transconductance` (see the note on the output range).
-- At vr = 0.47 V the unit's output is below its cascoded range, so gm ro at the start of the
-  swing is far under 3000 (same note).
+- The large-signal gm at vs = 0.15 V departs from the small-signal gm by 0.3 to 1.6% at the
+  codes where the corners trip, so the trimmed small-signal gm differs by 1.3% over the
+  corners, against the 0.5% of the project row `replica_transconductance` (see the note on
+  the output range).
+- At vr = 0.47 V the unit's output is below its cascoded range at the high codes, so gm ro at
+  the start of the swing is under 3000 there (same note).
+- The chop edge costs 2.6% of the swing (see the note on the chop edge).
