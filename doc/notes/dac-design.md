@@ -27,8 +27,8 @@ known, the scale is changed here by the string count and length, never with m.
 With n0 = 13 the range is 5.65:1, against 2.55:1 with the first cut's 40 base units. A unit
 whose gm follows ib less than proportionally needs the wider range, and the replica testbench
 puts the trip points of the merged unit near code 24 at tt, 32 at slow_cold, 45 at slow_hot and
-13 at fast_cold (interpolated from the code 32 swing against vth - vr at each corner, commit
-7c7f285, schematic). Mismatch and the ladder's own terms move these by a few codes.
+14 at fast_cold (interpolated from the code 32 swing against vth - vr at each corner, commit
+3e2009a, schematic). Mismatch and the ladder's own terms move these by a few codes.
 
 ## Reference and gate bus
 

@@ -16,5 +16,5 @@ that far.
 
 The DAC's base is now 13 units instead of 40, which widens the range from 2.55:1 to 5.65:1,
 and the unit current is 4/3 of iu so that itune is about 2.5 uA at code 24. With the merged
-gate-driven unit the replica testbench puts slow_hot near code 45 (commit 7c7f285,
+gate-driven unit the replica testbench puts slow_hot near code 45 (commit 3e2009a,
 schematic). The channel itself has not been run at slow_hot with the new unit.

@@ -20,8 +20,8 @@ only the fold nodes swapped it was 7 mV, while the mirror swap alone lost nothin
 ## Fix
 
 Delaying the fold and mirror switches by an RC of up to 180 ns recovered only 3 of the 12 mV,
-so the chopper switches together. The loss is a charge set by capacitances, and at the trip
-point gm vs T/Crep is the same at every corner, so it is a nearly constant fraction of
-vth - vr: -2.46 to -2.69% over the four corners, 0.14% sigma over ten mismatch samples at tt
-(commit 99fb700). Crep was cut to 8.3 pF to keep tt near code 24, and the rest is left to the
+so the chopper switches together. The loss is a charge set by capacitances and by vs, and at
+the trip point gm vs T/Crep is the same at every corner, so it is a nearly constant fraction of
+vth - vr: -2.46 to -2.90% over the four corners, and 0.13% sigma over ten mismatch samples at tt
+(commit 3e2009a). Crep was cut to 8.3 pF to keep tt near code 24, and the rest is left to the
 centring of Crep at tt. A faster input stage in the unit would shrink it.

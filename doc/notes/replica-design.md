@@ -67,53 +67,57 @@ All of it follows irep, so the replica draws nothing when the DAC's `enable` is 
 
 ## Results
 
-Schematic, replica testbench (`benches/replica.sp`), commit 99fb700, with the unit of
-`ota.sch` as merged at that commit. The gm figures are taken with out held at 0.69 V, inputs
-on 0.55 V, and the leak between out = 0.47 and 0.69 V. The transient is at code 32, with the
-vsp and vsn taps through 40 kOhm. The chop error compares the chopped swing with the
-offset-free swing, the mean of upward and downward unchopped runs in both chop states. The
-level error is the swing from the reset level to ref against vth - vr at the pins. The leak
-error compares the unchopped upward swing with the slope at mid-swing times 3 us.
+Schematic, replica testbench (`benches/replica.sp`), commit 3e2009a, with the unit of
+`ota.sch` as merged at that commit. The levels are those of the bias string at tt, scaled at
+each corner by the sheet resistance of `res_high_po` (the string scale below), because the
+string is fed by a copy of iref. The gm figures are taken with out held at mid-swing and the
+inputs on vcm, and the leak between vr and mid-swing. The transient is at code 32, with the vsp
+and vsn taps through 40 kOhm. The chop error compares the chopped swing with the offset-free
+swing, the mean of upward and downward unchopped runs in both chop states. The level error is
+the swing from the reset level to ref against vth - vr at the pins. The leak error compares the
+unchopped upward swing with the slope at mid-swing times 3 us. All three are given in percent
+of vth - vr.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gm at codes 0, 24, 32, 63 (uS) | 4.93, 8.25, 9.08, 11.83 | 4.89, 8.38, 9.28, 11.98 | 4.42, 7.47, 8.24, 10.66 | 5.31, 8.81, 9.68, 12.55 |
-| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.26, 0.67, 0.98, 1.45 | 3.59, 0.49, 0.79, 18.2 | 2.38, 1.13, 1.39, 6.59 | 3.95, 0.45, 0.77, 1.36 |
-| gm ro at codes 0, 24, 32, 63 | 5581, 4598, 4131, 1061 | 5102, 3733, 2938, 465 | 4588, 2120, 1086, 87 | 6301, 5129, 4935, 3146 |
-| swing in 3 us at code 32 (V) | 0.484 | 0.395 | 0.353 | 0.641 |
-| chop error (%) | -2.56 | -2.69 | -2.46 | -2.54 |
-| unchopped error (%) | +0.09 | +0.00 | +0.05 | +0.22 |
-| level error (%) | -0.13 | +0.05 | +0.12 | -0.11 |
-| leak error (%) | -0.18 | -0.17 | -0.33 | -0.19 |
-| out during reset above the vr tap (mV) | 0.68 | 0.32 | -0.27 | 0.60 |
-| run time, one thread | 43 s | 40 s | not timed | not timed |
+| string scale | 1.000 | 1.115 | 1.167 | 0.848 |
+| gm at codes 0, 24, 32, 63 (uS) | 4.93, 8.25, 9.08, 11.83 | 4.92, 8.44, 9.35, 12.07 | 4.45, 7.53, 8.30, 10.71 | 5.28, 8.75, 9.62, 12.45 |
+| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.26, 0.67, 0.98, 1.45 | 3.63, 0.46, 0.75, 19.0 | 2.41, 1.10, 1.34, 9.28 | 3.95, 0.46, 0.79, 1.38 |
+| gm ro at codes 0, 24, 32, 63 | 5575, 4618, 4064, 1058 | 5693, 4295, 3213, 465 | 5722, 3031, 1561, 53 | 5180, 3621, 3008, 471 |
+| swing in 3 us at code 32 (V) | 0.484 | 0.491 | 0.458 | 0.492 |
+| chop error (%) | -2.90 | -2.77 | -2.46 | -2.74 |
+| unchopped error (%) | +0.10 | +0.05 | -0.12 | +0.83 |
+| level error (%) | -0.13 | +0.58 | +0.05 | -0.10 |
+| leak error (%) | -0.21 | -0.39 | -0.55 | -0.34 |
+| out during reset above the vr tap (mV) | 0.68 | -0.07 | 1.38 | 0.48 |
+| run time, one thread | 39 s | 44 s | not timed | not timed |
 
-The bench's levels scale with vdd/1.8, so vs is 0.135 V at 1.62 V and 0.165 V at 1.98 V.
 From the code 32 swing against vth - vr, the search should end near code 24 at tt, 32 at
-slow_cold, 44 at slow_hot and 14 at fast_cold. A copy of the deck at those codes gave a
-large-signal excess of 0.67, 0.79, 1.55 and 0.28%.
+slow_cold, 45 at slow_hot and 14 at fast_cold.
 
 Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and
 seeds 1 to 10:
 
 | figure | mean | sigma | range |
 |---|---|---|---|
-| chop error (%) | MM_CHOP_MEAN | MM_CHOP_SIGMA | MM_CHOP_RANGE |
-| unchopped error (%) | MM_PLAIN_MEAN | MM_PLAIN_SIGMA | MM_PLAIN_RANGE |
-| level error (%) | MM_LEVEL_MEAN | MM_LEVEL_SIGMA | MM_LEVEL_RANGE |
-| out during reset above the vr tap (mV) | MM_RESET_MEAN | MM_RESET_SIGMA | MM_RESET_RANGE |
+| chop error (%) | -2.85 | 0.13 | -3.05 to -2.70 |
+| unchopped error (%) | +0.41 | 1.58 | -2.29 to +2.49 |
+| level error (%) | -0.17 | 0.04 | -0.23 to -0.10 |
+| leak error (%) | -0.21 | 0.01 | -0.23 to -0.20 |
+| out during reset above the vr tap (mV) | 2.5 | 5.1 | -5.1 to +9.4 |
 
-Chopping takes the unit's offset from MM_PLAIN_SIGMA% sigma of the swing to MM_CHOP_SIGMA%,
-and the level buffer's offset, which reaches MM_RESET_MAX mV at the reset level, leaves
-MM_LEVEL_SIGMA% sigma at the comparator. The systematic chop and level errors are taken up
-when Crep is centred at tt. Their spread over the corners (0.23% and 0.25%) remains.
+Chopping takes the unit's offset from 1.58% sigma of vth - vr to 0.13%, and the level buffer's
+offset, which reaches 9.4 mV at the reset level, leaves 0.04% sigma at the comparator. The
+systematic chop, level and leak errors are taken up when Crep is centred at tt. Their spread
+over the corners (0.44%, 0.71% and 0.34%) remains.
 
 ## Open points
 
-- The large-signal gm at vs = 0.15 V departs from the small-signal gm by 0.3 to 1.6% at the
-  codes where the corners trip, so the trimmed small-signal gm differs by 1.3% over the
-  corners, against the 0.5% of the project row `replica_transconductance` (see the note on
-  the output range).
-- At vr = 0.47 V the unit's output is below its cascoded range at the high codes, so gm ro at
-  the start of the swing is under 3000 there (same note).
-- The chop edge costs 2.6% of the swing (see the note on the chop edge).
+- The large-signal gm at vs = 0.15 V departs from the small-signal gm by up to 3.95% at
+  code 0 and 19% at slow_cold, code 63, against the 0.5% of the project row
+  `replica_transconductance` (see the note on the output range).
+- With the string's levels, the swing leaves the unit's cascoded range at the slow corners,
+  and gm ro at the high codes is far under 3000 (same note).
+- The level buffer is near the top of its input range at slow_cold, where vth is 1.01 V at
+  1.62 V, and gives +0.58% there.
+- The chop edge costs 2.5 to 2.9% of vth - vr (see the note on the chop edge).
