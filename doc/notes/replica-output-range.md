@@ -34,7 +34,7 @@ mostly above that range.
 The leak is paid where out is outside the range, so it grows at the slow corners: -0.39% at
 slow_cold and -0.55% at slow_hot, against -0.21% at tt. At the codes where the corners should
 trip, the large-signal excess is 0.27% at fast_cold (code 14), 0.67% at tt (code 24), 0.75% at
-slow_cold (code 32) and 1.22% at slow_hot (code 45), the last two codes from a copy of the same
+slow_cold (code 32) and 1.22% at slow_hot (code 45), codes 14 and 45 from a copy of the same
 deck. The search sets the ladder's small-signal gm by these amounts, so they spread the peaking
 time over the corners by about 1%.
 
