@@ -31,48 +31,79 @@ Xcsa_open vdd 0 0 csa_test csa_loop
 Xcsa_preset vdd 0 vdd csa_test csa_loop
 
 * OUTPUT SECTION AND SHAPER
-.param sh_ib0=2.025u sh_ib63=5.175u sh_xstep=0.718
+.param sh_iu=16.67n sh_n0=13 sh_xstep=0.73
+.param sh_ib0={sh_iu*(sh_n0+0.5)} sh_ib63={sh_iu*(sh_n0+63.5)}
 
-* GM9 LOOP FIXTURE
-* A copy of the output section with the gm9 inverting input broken by Vbrk.
-* v1 and v2 are held, and the feedback units load out as in the shaper.
+* HALF-NODE LOOP FIXTURE
+* The output section's only local loop is the pair that sets half = (out + vcm)/2. Both OTAs
+* are broken at their inverting inputs by Vbrk, out is held at vcm, and f1 and f2 load half.
 .subckt sh_gainloop out ibsink vcm vdd vss
-XMD1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Vsense ib ibsink 0
-XML8A1 b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8A2 b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8B1 b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8B2 b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML9 b9 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vv1 v1 vss 0.66
-Vv2 v2 vss 0.66
-X8a v1 v2 out b8a vdd vss ota
-X8b v1 v2 out b8b vdd vss ota
-X9 vcm fbk out b9 vdd vss ota
+XMLDA bda ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xda vcm fbk out bda vdd vss ota
+Xdb vcm fbk out bdb vdd vss ota
 Vbrk fbk out dc 0 ac 1
-XCout out vss sky130_fd_pr__cap_mim_m3_1 W=37.23 L=37.23 MF=1
-Cnext out vss 0.5p
+XCh out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+Cwh out vss 5f
 Xf1 vcm out h1 bf1 vdd vss ota
 Xf2 out vcm h2 bf2 vdd vss ota
-Vh1 h1 vss 0.66
-Vh2 h2 vss 0.66
+Vh1 h1 vss 0.41
+Vh2 h2 vss 0.41
+.ends
+
+* INJECTOR LOOP FIXTURE
+* The capsim's injector holds V2 (here out) on the node's parasitics alone, the fastest loop in
+* the shaper. It is broken at the injector's inverting input. The 100 MOhm gives V2 a DC level
+* that the shaper's f2 loop would otherwise set.
+.subckt sh_injloop out ibsink vcm vdd vss
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Vsense ib ibsink 0
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF3 bf3 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLI bi ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLH bh ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XML8A b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XML8B b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xfol1 out y y bf1 vdd vss ota
+Xfol2 out y y bf2 vdd vss ota
+Xfol3 out y y bf3 vdd vss ota
+Xinj y fbk out bi vdd vss ota
+Vbrk fbk out dc 0 ac 1
+XCy y vss sky130_fd_pr__cap_mim_m3_1 W=118.8 L=118.8 MF=1
+Cwy y vss 5f
+Xf2 vcm vcm out bh vdd vss ota
+X8a v1h out o8 b8a vdd vss ota
+X8b v1h out o8 b8b vdd vss ota
+Vv1h v1h vss 0.41
+Vo8 o8 vss 0.55
+XCv2 out vss sky130_fd_pr__cap_mim_m3_1 W=19.9 L=19.9 MF=1
+Cwv2 out vss 5f
+Rdc out vl 100meg
+Vvl vl vss 0.41
 .ends
 
 * SUPPLY AND REFERENCES
 Vsh_dd sh_vdd 0 {vdd}
-Vsh_cm sh_vcm 0 0.8
-Vsh_va sh_va 0 0.66
+Vsh_cm sh_vcm 0 0.55
+Vsh_va sh_va 0 0.41
 
 * LOOP AT CODES 0 AND 63
 Ish_lp0 sh_lib0 0 {sh_ib0}
 Ish_lp63 sh_lib63 0 {sh_ib63}
 Xsh_lp0 sh_lout0 sh_lib0 sh_vcm sh_vdd 0 sh_gainloop
 Xsh_lp63 sh_lout63 sh_lib63 sh_vcm sh_vdd 0 sh_gainloop
+Ish_lp0i sh_lib0i 0 {sh_ib0}
+Ish_lp63i sh_lib63i 0 {sh_ib63}
+Xsh_lp0i sh_lout0i sh_lib0i sh_vcm sh_vdd 0 sh_injloop
+Xsh_lp63i sh_lout63i sh_lib63i sh_vcm sh_vdd 0 sh_injloop
 
 * SHAPER STEP AT CODES 0 AND 63
+.option method=gear
 Ish_ib0 sh_ib0 0 {sh_ib0}
 Ish_ib63 sh_ib63 0 {sh_ib63}
 Vsh_x sh_x 0 pwl(0 0.4 10u 0.4 10.005u {0.4+sh_xstep})
@@ -84,7 +115,7 @@ Csh_next63 sh_out63 0 0.5p
 
 .control
 set num_threads=1
-save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk
+save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk sh_lout0i sh_lout63i xsh_lp0i.fbk xsh_lp63i.fbk
 ac dec 40 10 1g
 
 * CSA
@@ -121,7 +152,7 @@ end
 * OUTPUT SECTION
 let ok = 1
 let worst_pm = 1000
-foreach code 0 63
+foreach code 0 63 0i 63i
   let t = -v(sh_lout{$code})/v(xsh_lp{$code}.fbk)
   let mag = abs(t)
   let ph = 180/pi*cph(t)
