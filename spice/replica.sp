@@ -2,13 +2,10 @@
 .subckt replica vsp vsn vr vth out ref ib rst chop vdd vss
 
 * BIAS FROM THE DAC
-* Diode and leg are the shaper's own mirror devices, so that replica and ladder gm match by construction.
-XMD1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four diodes to one leg, the ratio the unit is designed for
-XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD3 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD4 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML1 otaib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the diode's own device
-XMBUF buftail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; about four times irep, slews Crep within the reset cycle
+* Diode and leg are the shaper's own mirror device, so that replica and ladder gm match by construction.
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the shaper's diode, one leg per unit
+XML otaib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the shaper's leg
+XMBUF buftail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 15 times irep, slews Crep within the reset cycle
 Cwib otaib vss 5f ; wire estimate
 
 * INTEGRATOR
@@ -31,7 +28,7 @@ XMBP first bufin buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as
 XMBN buffold level buftail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBMD buffold buffold vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as XMBCS
 XMBMO first buffold vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBSRC level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; twice XMBUF
+XMBSRC level ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; twice XMBUF
 XMBCS level first vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; density of the mirror, no systematic offset
 XRZ first ccomp vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1 ; nulling resistor against reset ringing at slow_cold
 XCCOMP ccomp level sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1 ; Miller
