@@ -40,19 +40,18 @@ two units are the same devices.
 
 ## Bias
 
-The DAC draws irep out of four diodes (`pfet_01v8_lvt`, W = 8 um, L = 4 um), and one leg of the
-same device feeds the unit's ib, so the unit runs at irep/4 (0.62 uA at code 24, tt). This
-ratio and device must be the shaper's own. The shaper on this branch still has its first-cut
-mirror, so the replica follows the 1:4 ratio that the unit was designed for, and the two must
-be checked again when the shaper is rebuilt on the new unit.
+The DAC draws irep out of one diode (`pfet_01v8_lvt`, W = 12 um, L = 20 um), and one leg of the
+same device feeds the unit's ib, so the unit runs at irep (0.62 uA at code 24, tt). These are the
+shaper's own diode and leg, which give every ladder unit itune. The level buffer is mirrored
+from the same diode through short devices, about 15 and 30 times irep.
 
 ## Crep
 
 Crep is eight `cap_mim_m3_1` plates of 22.55 um, 8.3 pF in all. It follows from
-gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.25 uS), vs = 0.15 V,
+gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.16 to 8.25 uS), vs = 0.15 V,
 N T = 3 us and vth - vr = 0.44 V, with the unit's 0.7% large-signal excess at vs = 0.15 V and
-the 2.6% that each chop edge costs (see the note on the chop edge). The ratio to the shaper's
-C_unit is to be centred from a channel run at tt.
+the 2.6% that each chop edge costs (see the note on the chop edge). With the shaper's
+C_unit of 7.38 pF the ratio is 1.12. It is to be centred from a channel run at tt.
 
 ## Level buffer
 
@@ -67,7 +66,7 @@ All of it follows irep, so the replica draws nothing when the DAC's `enable` is 
 
 ## Results
 
-Schematic, replica testbench (`benches/replica.sp`), commit 3e2009a, with the unit of
+Schematic, replica testbench (`benches/replica.sp`), commit 1efb963, with the unit of
 `ota.sch` as merged at that commit. The levels are those of the bias string at tt, scaled at
 each corner by the sheet resistance of `res_high_po` (the string scale below), because the
 string is fed by a copy of iref. The gm figures are taken with out held at mid-swing and the
@@ -81,35 +80,34 @@ of vth - vr.
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
 | string scale | 1.000 | 1.115 | 1.167 | 0.848 |
-| gm at codes 0, 24, 32, 63 (uS) | 4.93, 8.25, 9.08, 11.83 | 4.92, 8.44, 9.35, 12.07 | 4.45, 7.53, 8.30, 10.71 | 5.28, 8.75, 9.62, 12.45 |
-| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.26, 0.67, 0.98, 1.45 | 3.63, 0.46, 0.75, 19.0 | 2.41, 1.10, 1.34, 9.28 | 3.95, 0.46, 0.79, 1.38 |
-| gm ro at codes 0, 24, 32, 63 | 5575, 4618, 4064, 1058 | 5693, 4295, 3213, 465 | 5722, 3031, 1561, 53 | 5180, 3621, 3008, 471 |
-| swing in 3 us at code 32 (V) | 0.484 | 0.491 | 0.458 | 0.492 |
-| chop error (%) | -2.90 | -2.77 | -2.46 | -2.74 |
-| unchopped error (%) | +0.10 | +0.05 | -0.12 | +0.83 |
-| level error (%) | -0.13 | +0.58 | +0.05 | -0.10 |
-| leak error (%) | -0.21 | -0.39 | -0.55 | -0.34 |
-| out during reset above the vr tap (mV) | 0.68 | -0.07 | 1.38 | 0.48 |
-| run time, one thread | 39 s | 44 s | not timed | not timed |
+| gm at codes 0, 24, 32, 63 (uS) | 4.84, 8.16, 8.99, 11.73 | 4.81, 8.30, 9.20, 12.03 | 4.39, 7.47, 8.25, 10.69 | 5.18, 8.66, 9.53, 12.37 |
+| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.53, 0.63, 0.95, 1.44 | 3.94, 0.40, 0.71, 16.5 | 2.56, 1.08, 1.32, 8.50 | 4.36, 0.42, 0.76, 1.37 |
+| gm ro at codes 0, 24, 32, 63 | 5638, 4672, 4128, 1156 | 5750, 4475, 3431, 477 | 5736, 3133, 1640, 54 | 5400, 3665, 3060, 510 |
+| swing in 3 us at code 32 (V) | 0.479 | 0.484 | 0.456 | 0.487 |
+| chop error (%) | -2.93 | -2.81 | -2.47 | -2.86 |
+| unchopped error (%) | +0.09 | +0.03 | -0.11 | +0.73 |
+| level error (%) | -0.11 | +0.54 | +0.41 | -0.10 |
+| leak error (%) | -0.21 | -0.31 | -0.51 | -0.34 |
+| out during reset above the vr tap (mV) | 0.64 | 0.20 | -0.28 | 0.44 |
 
-From the code 32 swing against vth - vr, the search should end near code 24 at tt, 32 at
-slow_cold, 45 at slow_hot and 14 at fast_cold.
+A run takes about 45 s on one thread. From the code 32 swing against vth - vr, the search
+should end near code 25 at tt, 33 at slow_cold, 45 at slow_hot and 15 at fast_cold.
 
 Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and
 seeds 1 to 10:
 
 | figure | mean | sigma | range |
 |---|---|---|---|
-| chop error (%) | -2.85 | 0.13 | -3.05 to -2.70 |
-| unchopped error (%) | +0.41 | 1.58 | -2.29 to +2.49 |
-| level error (%) | -0.17 | 0.04 | -0.23 to -0.10 |
-| leak error (%) | -0.21 | 0.01 | -0.23 to -0.20 |
-| out during reset above the vr tap (mV) | 2.5 | 5.1 | -5.1 to +9.4 |
+| chop error (%) | -2.96 | 0.14 | -3.22 to -2.78 |
+| unchopped error (%) | +0.96 | 2.25 | -2.75 to +4.75 |
+| level error (%) | -0.14 | 0.04 | -0.20 to -0.07 |
+| leak error (%) | -0.21 | 0.00 | -0.22 to -0.20 |
+| out during reset above the vr tap (mV) | 2.4 | 5.2 | -4.4 to +13.8 |
 
-Chopping takes the unit's offset from 1.58% sigma of vth - vr to 0.13%, and the level buffer's
-offset, which reaches 9.4 mV at the reset level, leaves 0.04% sigma at the comparator. The
+Chopping takes the unit's offset from 2.25% sigma of vth - vr to 0.14%, and the level buffer's
+offset, which reaches 13.8 mV at the reset level, leaves 0.04% sigma at the comparator. The
 systematic chop, level and leak errors are taken up when Crep is centred at tt. Their spread
-over the corners (0.44%, 0.71% and 0.34%) remains.
+over the corners (0.46%, 0.65% and 0.30%) remains.
 
 ## Open points
 
