@@ -40,18 +40,18 @@ two units are the same devices.
 
 ## Bias
 
-The DAC draws irep out of four diodes (`pfet_01v8_lvt`, W = 8 um, L = 4 um), and one leg of the
-same device feeds the unit's ib, so the unit runs at irep/4 (0.62 uA at code 24, tt). This
-ratio and device must be the shaper's own. The shaper on this branch still has its first-cut
-mirror, so the replica follows the 1:4 ratio that the unit was designed for, and the two must
-be checked again when the shaper is rebuilt on the new unit.
+The DAC draws irep out of one diode (`pfet_01v8_lvt`, W = 12 um, L = 20 um), and one leg of the
+same device feeds the unit's ib, so the unit runs at irep (0.62 uA at code 24, tt). These are the
+shaper's own diode and leg, which give every ladder unit itune. The level buffer is mirrored
+from the same diode through short devices, about 15 and 30 times irep.
 
 ## Crep
 
-Crep is eight `cap_mim_m3_1` plates of 23.5 um, 9.0 pF in all. It follows from
-gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.71 uS), vs = 0.15 V,
-N T = 3 us and vth - vr = 0.44 V, plus the unit's 1.2% large-signal excess at vs = 0.15 V.
-The ratio to the shaper's C_unit is to be centred from a channel run at tt.
+Crep is eight `cap_mim_m3_1` plates of 22.55 um, 8.3 pF in all. It follows from
+gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.25 uS on the first bias mirror, 8.16 uS on the shaper's), vs = 0.15 V,
+N T = 3 us and vth - vr = 0.44 V, with the unit's 0.7% large-signal excess at vs = 0.15 V and
+the 2.6% that each chop edge costs (see the note on the chop edge). With the shaper's
+C_unit of 7.38 pF the ratio is 1.12. It is to be centred from a channel run at tt.
 
 ## Level buffer
 
@@ -66,47 +66,56 @@ All of it follows irep, so the replica draws nothing when the DAC's `enable` is 
 
 ## Results
 
-Schematic, replica testbench (`benches/replica.sp`), commit 7c7f285. The gm figures are taken
-with out held at 0.69 V, inputs on 0.55 V, and the leak between out = 0.47 and 0.69 V. The
-transient is at code 32, with the vsp and vsn taps through 40 kOhm. The chop error compares
-the chopped swing with the offset-free swing, the mean of upward and downward unchopped runs
-in both chop states. The level error is the swing from the reset level to ref against
-vth - vr at the pins. The leak error compares the unchopped upward swing with the slope at
-mid-swing times 3 us.
+Schematic, replica testbench (`benches/replica.sp`), commit 1efb963, with the unit of
+`ota.sch` as merged at that commit. The levels are those of the bias string at tt, scaled at
+each corner by the sheet resistance of `res_high_po` (the string scale below), because the
+string is fed by a copy of iref. The gm figures are taken with out held at mid-swing and the
+inputs on vcm, and the leak between vr and mid-swing. The transient is at code 32, with the vsp
+and vsn taps through 40 kOhm. The chop error compares the chopped swing with the offset-free
+swing, the mean of upward and downward unchopped runs in both chop states. The level error is
+the swing from the reset level to ref against vth - vr at the pins. The leak error compares the
+unchopped upward swing with the slope at mid-swing times 3 us. All three are given in percent
+of vth - vr.
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gm at codes 0, 24, 32, 63 (uS) | 5.34, 8.71, 9.57, 12.37 | 5.29, 8.87, 9.79, 12.84 | 4.81, 7.89, 8.66, 11.18 | 5.76, 9.33, 10.23, 13.14 |
-| large over small-signal gm, worst code (%) | 2.34 (code 0) | 1.95 (code 0) | 2.07 (code 63) | 11.96 (code 0) |
-| gm ro, worst code | 72 (code 63) | 47 (code 63) | 12 (code 63) | 715 (code 63) |
-| gm ro at code 24 | 1397 | 897 | 96 | 2244 |
-| swing in 3 us at code 32 (V) | 0.484 | 0.396 | 0.352 | 0.644 |
-| chop error (%) | -0.106 | -0.166 | +0.054 | -0.072 |
-| unchopped error (%) | +0.076 | +0.050 | +0.201 | +0.144 |
-| level error (%) | -0.122 | +0.035 | +0.205 | -0.115 |
-| leak error (%) | -0.199 | -0.185 | -0.102 | -0.187 |
-| out during reset above the vr tap (mV) | 0.64 | 0.36 | -0.61 | 0.63 |
+| string scale | 1.000 | 1.115 | 1.167 | 0.848 |
+| gm at codes 0, 24, 32, 63 (uS) | 4.84, 8.16, 8.99, 11.73 | 4.81, 8.30, 9.20, 12.03 | 4.39, 7.47, 8.25, 10.69 | 5.18, 8.66, 9.53, 12.37 |
+| large over small-signal gm at codes 0, 24, 32, 63 (%) | 3.53, 0.63, 0.95, 1.44 | 3.94, 0.40, 0.71, 16.5 | 2.56, 1.08, 1.32, 8.50 | 4.36, 0.42, 0.76, 1.37 |
+| gm ro at codes 0, 24, 32, 63 | 5638, 4672, 4128, 1156 | 5750, 4475, 3431, 477 | 5736, 3133, 1640, 54 | 5400, 3665, 3060, 510 |
+| swing in 3 us at code 32 (V) | 0.479 | 0.484 | 0.456 | 0.487 |
+| chop error (%) | -2.93 | -2.81 | -2.47 | -2.86 |
+| unchopped error (%) | +0.09 | +0.03 | -0.11 | +0.73 |
+| level error (%) | -0.11 | +0.54 | +0.41 | -0.10 |
+| leak error (%) | -0.21 | -0.31 | -0.51 | -0.34 |
+| out during reset above the vr tap (mV) | 0.64 | 0.20 | -0.28 | 0.44 |
 
-The bench's levels scale with vdd/1.8, so vs is 0.135 V at 1.62 V and 0.165 V at 1.98 V.
+A run takes about 45 s on one thread. From the code 32 swing against vth - vr, the search
+should end near code 25 at tt, 33 at slow_cold, 45 at slow_hot and 15 at fast_cold.
 
-Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and seeds 1 to 10:
+Mismatch, ten samples at tt, the same deck run by hand with the kit's mismatch switch on and
+seeds 1 to 10:
 
 | figure | mean | sigma | range |
 |---|---|---|---|
-| chop error (%) | -0.128 | 0.087 | -0.266 to +0.015 |
-| unchopped error (%) | -0.296 | 2.09 | -3.20 to +3.96 |
-| level error (%) | -0.134 | 0.028 | -0.179 to -0.096 |
-| out during reset above the vr tap (mV) | 1.2 | 4.6 | -6.8 to +8.7 |
+| chop error (%) | -2.96 | 0.14 | -3.22 to -2.78 |
+| unchopped error (%) | +0.96 | 2.25 | -2.75 to +4.75 |
+| level error (%) | -0.14 | 0.04 | -0.20 to -0.07 |
+| leak error (%) | -0.21 | 0.00 | -0.22 to -0.20 |
+| out during reset above the vr tap (mV) | 2.4 | 5.2 | -4.4 to +13.8 |
 
-Chopping takes the unit's offset from about 2.09% sigma of the swing to
-0.087%, and the level buffer's offset, which reaches 8.7 mV at the reset level,
-leaves 0.028% sigma at the comparator. The systematic chop and level errors are taken
-up when Crep is centred at tt. Their spread over the corners (-0.17 to +0.21%) remains.
+Chopping takes the unit's offset from 2.25% sigma of vth - vr to 0.14%, and the level buffer's
+offset, which reaches 13.8 mV at the reset level, leaves 0.04% sigma at the comparator. The
+systematic chop, level and leak errors are taken up when Crep is centred at tt. Their spread
+over the corners (0.46%, 0.65% and 0.30%) remains.
 
 ## Open points
 
-- The large-signal gm at vs = 0.15 V departs from the small-signal gm by 1.1 to 2.3% over
-  codes and corners, and by 12% at fast_cold, code 0, against the 0.5% of the project row
+- The large-signal gm at vs = 0.15 V departs from the small-signal gm by up to 3.95% at
+  code 0 and 19% at slow_cold, code 63, against the 0.5% of the project row
   `replica_transconductance` (see the note on the output range).
-- At vr = 0.47 V the unit's output is below its cascoded range, so gm ro at the start of the
-  swing is far under 3000 (same note).
+- With the string's levels, the swing leaves the unit's cascoded range at the slow corners,
+  and gm ro at the high codes is far under 3000 (same note).
+- The level buffer is near the top of its input range at slow_cold, where vth is 1.01 V at
+  1.62 V, and gives +0.58% there.
+- The chop edge costs 2.5 to 2.9% of vth - vr (see the note on the chop edge).
