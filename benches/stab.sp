@@ -47,7 +47,7 @@ XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 Xda vcm fbk out bda vdd vss ota
 Xdb vcm fbk out bdb vdd vss ota
 Vbrk fbk out dc 0 ac 1
-XCh out vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+XCh out vss sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1
 Cwh out vss 5f
 Xf1 vcm out h1 bf1 vdd vss ota
 Xf2 out vcm h2 bf2 vdd vss ota
@@ -81,7 +81,7 @@ X8a v1h out o8 b8a vdd vss ota
 X8b v1h out o8 b8b vdd vss ota
 Vv1h v1h vss 0.41
 Vo8 o8 vss 0.55
-XCv2 out vss sky130_fd_pr__cap_mim_m3_1 W=19.9 L=19.9 MF=1
+XCv2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Cwv2 out vss 5f
 Rdc out vl 100meg
 Vvl vl vss 0.41

@@ -12,7 +12,7 @@ XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 
 * COUPLING
 XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.25 pF
-XCb a vss sky130_fd_pr__cap_mim_m3_1 W=21.3 L=21.3 MF=1 $ k = 0.29 with the parasitics of A, for 3.248 mV/fC at tt
+XCb a vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ k = 0.28 with the parasitics of A, for 3.248 mV/fC at tt
 Cwa a vss 5f $ wire estimate
 
 * BIAS OF A
@@ -63,7 +63,7 @@ Cwv1 v1 vss 5f $ wire estimate
 * feedback set half = (out + vcm)/2 by instance count, and f1 and f2 are whole OTAs on it.
 Xda out half half bda vdd vss ota
 Xdb vcm half half bdb vdd vss ota
-XCh half vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 $ 2 pF keeps the half loop near 1.1 MHz, where the units still leave it 60 degrees
+XCh half vss sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1 $ 2.5 pF keeps the half loop under 1 MHz, where the units still leave it 60 degrees
 Cwh half vss 5f $ wire estimate
 Xf1 vcm half v1 bf1 vdd vss ota
 
@@ -72,6 +72,6 @@ Xgain v1 v2 out vcm ib vdd vss gain
 Xc2 v2 ib vdd vss capsim $ C2 = 1.298 C_unit, and its series 1/gm is the whole of RL
 XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xf2 half vcm v2 bf2 vdd vss ota
-XCv2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=19.9 L=19.9 MF=1 $ 0.8 pF does the same for the injector loop
+XCv2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 $ 1 pF does the same for the injector loop
 Cwv2 v2 vss 5f $ wire estimate
 .ends
