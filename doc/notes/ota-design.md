@@ -59,6 +59,22 @@ The offset over 20 instances in one sampled run is 2.33 and 2.35 mV sigma (tt, s
 10 kHz to 300 kHz xi stays between 11 and 13, and the 1/f corner is near 1.5 kHz (one-unit
 scratch deck at tt, not committed).
 
+## Crossings
+
+`benches/ota.sp` was run once at the crossing corners of the specification's ranges
+(schematic, commit f0a9c92, not part of CI).
+
+| crossing | gm at code 24, uS | +-0.1 V / +-0.2 V, % | gm ro at 0.41 V | xi worst / at 10 kHz |
+|---|---|---|---|---|
+| ss, 1.62 V, 0 C, passives low | 9.27 | 0.41 / 5.22 | 2239 | 15.3 / 12.7 |
+| ff, 1.62 V, 85 C, passives high | 6.99 | 1.71 / 1.75 | 544 | 21.9 / 12.2 |
+| ff, 1.62 V, 85 C, passives low | 7.71 | 1.01 / 2.37 | 806 | 20.6 / 13.1 |
+| ff, 1.98 V, 0 C, passives high | 7.88 | 1.08 / 1.34 | 1589 | 17.3 / 11.8 |
+| ss, 1.62 V, 85 C, passives low | 8.27 | 0.88 / 2.93 | 638 | 16.9 / 13.1 |
+
+The unit works at every crossing. The hot crossings repeat slow_hot's low gm ro at 0.41 V, and
+the +-0.2 V linearity exceeds 4% at slow and cold with low passives.
+
 ## Known limits
 
 - gm ro falls at the rest level of V1 and V2 (vcm - 0.14 V), most at slow_hot, because the fold

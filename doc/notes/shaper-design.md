@@ -27,8 +27,8 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
 
 - Bias: the diode and every leg are one `pfet_01v8_lvt` 12/20 um device, so each of the twelve
   OTAs runs at itune. The replica must use the same device for its diode and its leg.
-- Coupling: Ca = 0.40 pF and Cb = 0.92 pF MIM. With 0.05 pF of parasitics at A, k = 0.29 and
-  X sees 0.28 pF.
+- Coupling: Ca = 0.40 pF and Cb = 0.98 pF MIM. With 0.05 pF of parasitics at A, k = 0.28 and
+  X sees 0.29 pF.
 - Ladder: gm_in from A against vcm and gm_term on V1, one OTA each.
 - Half node: out carries 2 VL, so the feedback into V1 and V2 needs half a unit. Xda and Xdb
   hold half = (out + vcm)/2 by instance count, and f1 and f2 are whole OTAs on half. The two
@@ -37,17 +37,17 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
   1/gm_inj with one injector equals the whole of RL.
 - capsim: three OTAs make y follow a on Cy and one OTA injects gm (y - a) into a, so
   M = 1/3 and C2 = Cy/3 in series with 1/gm.
-- Loop capacitors: 2 pF on half and 0.8 pF on V2 (shaper-loop-margin.md).
+- Loop capacitors: 2.5 pF on half and 1 pF on V2 (shaper-loop-margin.md).
 
 | capacitor | MIM side (um) | node total at 30 MHz, tt |
 |---|---|---|
 | Ca | 14 | |
-| Cb | 21.3 | A: 1.37 pF with Ca |
+| Cb | 22 | A: 1.43 pF with Ca |
 | C1 | 36.6 | V1: 2.92 pF (0.404 C_unit) |
 | Cout (in gain) | 81.7 | out: 13.98 pF with the 0.5 pF load (1.907 C_unit) |
 | Cy (in capsim) | 118.8 | y: 28.6 pF (C2 = 9.5 pF) |
-| Ch | 31.5 | half |
-| Cv2 | 19.9 | V2 |
+| Ch | 35.2 | half |
+| Cv2 | 22.2 | V2 |
 
 C_unit = gm tau = 8.20 uS x 0.9 us = 7.38 pF at tt code 24. The first three node totals were
 measured before the loop capacitors were added.
@@ -67,27 +67,39 @@ first cut's.
 ## Results
 
 Schematic, va = 0.41 V and vcm = 0.55 V from bench sources, out loaded with 0.5 pF, commit
-124c2d6.
+304d0b9.
 
 | figure | run | value | limit |
 |---|---|---|---|
-| out peak over A step, small step | scratch step deck, tt code 24 | 0.929 (0.921 to 0.948 over the four corners) | |
-| peaking time, small step | same, tt code 24 | 1.81 us | |
-| residue after 40 us, 60 fC | `benches/step.sp`, tt | 2.11% (code 63), code 0 below 1% | 1% |
-| residue after 40 us, 60 fC | `benches/step.sp`, slow_hot | 6.64% (code 63), 0.33% (code 0) | 1% |
-| peak at 60 fC | `benches/step.sp`, tt | 206 mV (code 0), 205 mV (code 63) | |
-| half and injector loop margin | scratch loop deck, four corners and codes 0 and 63 at tt | 62.5 to 76.4 deg | 60 deg |
+| out peak over A step, small step | scratch step deck, tt code 24 | 0.970 (0.961 to 0.990 over the four corners) | |
+| peaking time, small step | same, tt code 24 | 1.82 us | |
+| residue after 40 us, 60 fC, code 0 | `benches/step.sp`, four corners | 0.23 to 0.33% | 1% |
+| residue after 40 us, 60 fC, code 63 | `benches/step.sp` | 2.10% tt, 6.65% slow_hot, 3.52% slow_cold, 0.74% fast_cold | 1% |
+| peak at 60 fC, code 0 | `benches/step.sp`, four corners | 203 to 211 mV | |
+| half and injector loop margin | `benches/stab.sp`, tt and fast_cold | 62.2 deg at fast_cold | 60 deg |
+| same, codes 0 and 63 | scratch loop deck, four corners | 62.2 to 81.6 deg | 60 deg |
+| ringing, codes 0 and 63 | `benches/stab.sp`, fast_cold | 0% | 1% |
 | supply | scratch step deck, tt code 24 | 103.7 uA | about 95 uA |
-| ENC, shaper devices only | scratch CSA + shaper .noise, normalized to 3.25 mV/fC | 717 e- at tt, 708 e- at slow_hot | |
+| ENC, shaper devices only | scratch CSA + shaper .noise | 737 e- at tt, 728 e- at slow_hot | |
 
 The ENC estimate comes from a `.noise` run of the CSA with a 5 pF detector into the shaper, at
-a fixed bias, from 10 Hz to 100 MHz. The CSA's share in that deck is not meaningful, because its
-reset gate was not preset there, so only the shaper's devices are summed, and the sum is
-divided by the nominal 3.25 mV/fC. By group at slow_hot: f2 and the injector 290 e- each,
-gm_term 273, gm_in 269, the half pair 227 each, f1 198, gm8 121 each, the followers 72 each,
-legs and diode 18, A's bias 5.
+a fixed bias (0.74 uA at slow_hot), from 10 Hz to 100 MHz. The CSA's share in that deck is not
+meaningful, because its reset gate was not preset there, so only the shaper's devices are
+summed, and the sum is divided by the nominal 3.25 mV/fC instead of the deck's own gain. By
+group at slow_hot: the injector and f2 294 e- each, gm_term 285, gm_in 281, the half pair 231
+each, f1 206, gm8 125 each, the followers 73 each, legs and diode 18, A's bias 5. The budget
+for these groups was about 470 e-.
 
-The residue at code 63 comes from the units' low gm ro at the rest level of V1 and V2
-(vcm - 0.14 V), worst at high current and at 85 C. Near the calibrated current, with a
-0.073 V X step (about 6 fC), the residue was 0.48% at tt, 0.51% at slow_cold, 0.25% at
-fast_cold and 2.5% at slow_hot with 0.74 uA (scratch step deck).
+At code 63 (1.275 uA) the units' gm ro at the rest level of V1 and V2 (vcm - 0.14 V) falls
+below 500 and the slow corners' 60 fC peak grows to 248 to 283 mV, so the residue row is met
+only at code 0 and fast_cold. Near the calibrated current the residue stays small: with a
+0.073 V X step it was 0.45% at tt, 0.46% at slow_cold and 0.26% at fast_cold, but 2.4% at
+slow_hot with 0.74 uA (scratch step deck).
+
+## Crossings
+
+`benches/step.sp` was run once at the crossing corners (schematic, commit 304d0b9, not part of
+CI). The residue, worst of codes 0 and 63, was 0.90% at ss, 1.62 V, 0 C with low passives,
+1.75% at ff, 1.98 V, 0 C with high passives, 3.62% and 7.16% at ff, 1.62 V, 85 C with low and
+high passives, and 4.22% at ss, 1.62 V, 85 C with low passives. The 60 fC peak stayed between
+206 and 215 mV. The hot crossings miss for the same reason as slow_hot.

@@ -9,18 +9,19 @@ Cause: both loops are one unit in unity feedback on a few hundred fF, so they cr
 MHz. There the unit has lost 60 to 75 degrees to its own poles, mostly the degenerated top
 mirror (about -17 degrees at 1 MHz already).
 
-Fix: 2 pF on half and 0.8 pF on V2 bring the crossings to 0.7 to 1.5 MHz. The scratch loop
-deck then gave 62.5 to 76.4 degrees over tt, slow_hot, slow_cold and fast_cold at their
-calibrated currents and at codes 0 and 63 at tt. Attempts on the way:
+Fix: 2.5 pF on half and 1 pF on V2 bring the crossings to 0.4 to 1.9 MHz. The scratch loop
+deck then gave 62.2 to 81.6 degrees at codes 0 and 63 at tt, slow_hot, slow_cold and
+fast_cold, the worst being the half loop at fast_cold, code 0. Attempts on the way:
 
 | half / V2 capacitance | worst margin | out peak over A step, tt |
 |---|---|---|
 | none | 15 deg (half loop, tt) | 0.778 |
 | 1 pF / 0.3 pF | 47 deg (half loop, tt code 0) | 0.840 |
-| 2 pF / 0.8 pF (chosen) | 62.5 deg (half loop, tt code 0) | 0.929 |
+| 2 pF / 0.8 pF | 58.2 deg (half loop, fast_cold code 0, `benches/stab.sp`) | 0.929 |
+| 2.5 pF / 1 pF (chosen) | 62.2 deg (half loop, fast_cold code 0) | 0.970 |
 | 3 pF / 1 pF | 69 deg | 0.995 |
 
 The cost is a slower half node and more capacitance beside the capsim, which raise the ladder's
-peak above the prototype's 0.7027 of the A step. It varied by +-1.4% over the four corners, so
-k was lowered to 0.29 to put tt at 3.248 mV/fC. A unit with less excess phase would let both
+peak above the prototype's 0.7027 of the A step. It varied from -0.9% to +2.1% of its tt value
+over the four corners, so k was lowered to 0.28 to put tt at 3.248 mV/fC. A unit with less excess phase would let both
 capacitors go.
