@@ -277,7 +277,7 @@ C {lab_pin.sym} 1220 1530 0 1 {name=l196 lab=vdd}
 C {lab_pin.sym} 1180 1560 0 0 {name=l197 lab=pcas}
 C {lab_pin.sym} 1220 1590 0 1 {name=l198 lab=pcas}
 C {lab_pin.sym} 1220 1560 0 1 {name=l199 lab=vdd}
-T {pcas diode, sets about 0.2 V across the mirror} 1160 1610 0 0 0.16 0.16 {}
+T {pcas diode, leaves 0.34 to 0.41 V across the mirror} 1160 1610 0 0 0.16 0.16 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 60 0 0 {name=p3 lab=out}
