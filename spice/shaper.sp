@@ -11,7 +11,7 @@ XMLDA bda ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * COUPLING
-XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.25 pF
+XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.29 pF
 XCb a vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ k = 0.28 with the parasitics of A, for 3.248 mV/fC at tt
 Cwa a vss 5f $ wire estimate
 
