@@ -64,17 +64,15 @@ XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=
 Vsense ib ibsink 0
 XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMLF3 bf3 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMLI bi ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMLH bh ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XML8A b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XML8B b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xfol1 out y y bf1 vdd vss ota
 Xfol2 out y y bf2 vdd vss ota
-Xfol3 out y y bf3 vdd vss ota
 Xinj y fbk out bi vdd vss ota
 Vbrk fbk out dc 0 ac 1
-XCy y vss sky130_fd_pr__cap_mim_m3_1 W=118.8 L=118.8 MF=1
+XCy y vss sky130_fd_pr__cap_mim_m3_1 W=97.6 L=97.6 MF=1
 Cwy y vss 5f
 Xf2 vcm vcm out bh vdd vss ota
 X8a v1h out o8 b8a vdd vss ota
