@@ -18,14 +18,14 @@ corner and code.
 | vcm | bias input | ladder reference, 0.55 V, gates only |
 | ib | current drawn out by the DAC | LVT PMOS diode, itune = 0.625 uA at tt code 24 |
 | rst | digital, active high | presets A to va and the gate of A's bias string |
-| vdd, vss | supply | 103.7 uA at tt, code 24 |
+| vdd, vss | supply | 95.1 uA at tt, code 24 |
 
 `capsim` (a ib vdd vss) and `gain` (inp inn out vcm ib vdd vss) are in the same netlist. Their
 ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no longer uses it.
 
 ## Circuit
 
-- Bias: the diode and every leg are one `pfet_01v8_lvt` 12/20 um device, so each of the twelve
+- Bias: the diode and every leg are one `pfet_01v8_lvt` 12/20 um device, so each of the eleven
   OTAs runs at itune. The replica must use the same device for its diode and its leg.
 - Coupling: Ca = 0.40 pF and Cb = 0.98 pF MIM. With 0.05 pF of parasitics at A, k = 0.28 and
   X sees 0.29 pF.
@@ -35,8 +35,9 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
   OTAs see +-out/2 in opposite directions, so their nonlinearity cancels in the ratio.
 - Output section: gm8 is two OTAs from V1 against V2. There is no gm9: the capsim's series
   1/gm_inj with one injector equals the whole of RL.
-- capsim: three OTAs make y follow a on Cy and one OTA injects gm (y - a) into a, so
-  M = 1/3 and C2 = Cy/3 in series with 1/gm.
+- capsim: two OTAs make y follow a on Cy and one OTA injects gm (y - a) into a, so
+  M = 1/2 and C2 = Cy/2 in series with 1/gm. A third follower (M = 1/3) lowered the ENC by
+  only about 2 e- for 8.5 uA and 9.6 pF more, so it was dropped.
 - Loop capacitors: 2.5 pF on half and 1 pF on V2 (shaper-loop-margin.md).
 
 | capacitor | MIM side (um) | node total at 30 MHz, tt |
@@ -45,7 +46,7 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
 | Cb | 22 | A: 1.43 pF with Ca |
 | C1 | 36.6 | V1: 2.92 pF (0.404 C_unit) |
 | Cout (in gain) | 81.7 | out: 13.98 pF with the 0.5 pF load (1.907 C_unit) |
-| Cy (in capsim) | 118.8 | y: 28.6 pF (C2 = 9.5 pF) |
+| Cy (in capsim) | 97.6 | y: 19.3 pF (C2 = 9.65 pF) |
 | Ch | 35.2 | half |
 | Cv2 | 22.2 | V2 |
 
@@ -67,27 +68,27 @@ first cut's.
 ## Results
 
 Schematic, va = 0.41 V and vcm = 0.55 V from bench sources, out loaded with 0.5 pF, commit
-304d0b9.
+35c982e.
 
 | figure | run | value | limit |
 |---|---|---|---|
-| out peak over A step, small step | scratch step deck, tt code 24 | 0.970 (0.961 to 0.990 over the four corners) | |
-| peaking time, small step | same, tt code 24 | 1.82 us | |
+| out peak over A step, small step | scratch step deck, tt code 24 | 0.968 (0.960 to 0.988 over the four corners) | |
+| peaking time, small step | same, tt code 24 | 1.87 us | |
 | residue after 40 us, 60 fC, code 0 | `benches/step.sp`, four corners | 0.23 to 0.33% | 1% |
-| residue after 40 us, 60 fC, code 63 | `benches/step.sp` | 2.10% tt, 6.65% slow_hot, 3.52% slow_cold, 0.74% fast_cold | 1% |
-| peak at 60 fC, code 0 | `benches/step.sp`, four corners | 203 to 211 mV | |
-| half and injector loop margin | `benches/stab.sp`, tt and fast_cold | 62.2 deg at fast_cold | 60 deg |
+| residue after 40 us, 60 fC, code 63 | `benches/step.sp` | 2.11% tt, 6.66% slow_hot, 3.52% slow_cold, 0.74% fast_cold | 1% |
+| peak at 60 fC, code 0 | `benches/step.sp`, four corners | 202 to 210 mV | |
+| half and injector loop margin | `benches/stab.sp`, codes 0 and 63 | 66.4 deg at tt, 62.2 deg at fast_cold | 60 deg |
 | same, codes 0 and 63 | scratch loop deck, four corners | 62.2 to 81.6 deg | 60 deg |
-| ringing, codes 0 and 63 | `benches/stab.sp`, fast_cold | 0% | 1% |
-| supply | scratch step deck, tt code 24 | 103.7 uA | about 95 uA |
-| ENC, shaper devices only | scratch CSA + shaper .noise | 737 e- at tt, 728 e- at slow_hot | |
+| ringing, codes 0 and 63 | `benches/stab.sp`, tt and fast_cold | 0% | 1% |
+| supply | scratch step deck, tt code 24 | 95.1 uA | about 95 uA |
+| ENC, shaper devices only | scratch CSA + shaper .noise | 740 e- at tt, 730 e- at slow_hot | |
 
 The ENC estimate comes from a `.noise` run of the CSA with a 5 pF detector into the shaper, at
 a fixed bias (0.74 uA at slow_hot), from 10 Hz to 100 MHz. The CSA's share in that deck is not
 meaningful, because its reset gate was not preset there, so only the shaper's devices are
 summed, and the sum is divided by the nominal 3.25 mV/fC instead of the deck's own gain. By
-group at slow_hot: the injector and f2 294 e- each, gm_term 285, gm_in 281, the half pair 231
-each, f1 206, gm8 125 each, the followers 73 each, legs and diode 18, A's bias 5. The budget
+group at slow_hot: the injector and f2 292 e- each, gm_term 284, gm_in 280, the half pair 230
+each, f1 205, gm8 125 each, the followers 108 each, legs and diode 18, A's bias 5. The budget
 for these groups was about 470 e-.
 
 At code 63 (1.275 uA) the units' gm ro at the rest level of V1 and V2 (vcm - 0.14 V) falls
@@ -98,8 +99,8 @@ slow_hot with 0.74 uA (scratch step deck).
 
 ## Crossings
 
-`benches/step.sp` was run once at the crossing corners (schematic, commit 304d0b9, not part of
-CI). The residue, worst of codes 0 and 63, was 0.90% at ss, 1.62 V, 0 C with low passives,
+`benches/step.sp` was run once at the crossing corners (schematic, commit 304d0b9 with three
+followers, not part of CI). The residue, worst of codes 0 and 63, was 0.90% at ss, 1.62 V, 0 C with low passives,
 1.75% at ff, 1.98 V, 0 C with high passives, 3.62% and 7.16% at ff, 1.62 V, 85 C with low and
 high passives, and 4.22% at ss, 1.62 V, 85 C with low passives. The 60 fC peak stayed between
 206 and 215 mV. The hot crossings miss for the same reason as slow_hot.
