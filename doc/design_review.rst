@@ -5,7 +5,10 @@ The design review of the plan gave the cases R1 to R9, m1 and m2, and a second
 reading of the plan gave S1 and S2. Each was shown with numbers for the plan. The C
 rows were found in the first channel runs. The N rows came from per-device noise runs,
 block-by-block mismatch runs and a reading of the first channel, and the V rows from a
-review of the revised plan. The table keeps the failing case, how severe
+review of the revised plan. Their fixes are built block by block in the merge commit
+bdfea93, but the channel does not carry them yet, because the merged channel's transient
+stalls at power-up (see the note on the merged channel's run time), so the rows that they
+close stay open in ``signoff/pending``. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
 

@@ -36,6 +36,7 @@ calibrated code and the clock stopped, since ngspice has no periodic noise analy
 | pulses in window (1, 10, 60 fC) | 3 of 3 | 3 at every corner | 3 | met |
 | peaking time, 10 fC, 5 pF | 1.856 us, fast_cold | 1.746 to 1.856 us | 1.692 to 1.908 | met |
 | peaking time, 10 mismatch samples | 3.43 us, tt sample 8 | 1.43 to 3.43 us | 1.692 to 1.908 | pending |
+| out rest level against vcm, 10 mismatch samples | 287 mV, tt sample 8 | -141 to 287 mV, 140 mV sigma | 90 mV, 30 mV sigma | pending |
 | calibration | 56 cycles | codes 20 to 63 | 64 | met |
 | conversion gain, 10 fC | 2.89 mV/fC, slow_hot | 2.89 to 3.69 mV/fC | 2.805 to 3.795 | met |
 | ENC, 5 pF | 4100 e- rms, slow_hot | | 600 | pending |
@@ -55,10 +56,18 @@ calibrated code and the clock stopped, since ngspice has no periodic noise analy
 
 At tt the search ends at code 38 and the 10 fC pulse peaks at 1.776 us with 3.27 mV/fC.
 The rows that are not met stand in `signoff/pending` with their figures and reasons. The
-largest are the ENC, where the output spectrum points at the shaper's transconductors, and the
-peaking time under mismatch, most likely from the unit OTA's offset in the replica. The project's own rows for the
-design review (OTA linearity, replica transconductance, shaper residue) and the 10 pF
-main-function row are pending there too.
+largest are the ENC and the peaking time and rest level under mismatch. The noise bench
+writes a group summary of the per-device contributions to `noise_groups.txt` in its run
+folder and log: at tt (commit 16f7511, schematic) the capsim gives 2636 e-, the bias block
+1400 e-, the CSA bias lines 1116 e- and each shaper unit 365 to 865 e-. The pulse bench
+prints each sample's code, gain and out's rest level against vcm.
+
+The blocks that answer these rows (a gate-driven unit OTA, the shaper rescaled around it, a
+chopped replica with a `chop` line from `cal_fsm`, the DAC at iu (13 + code), the CSA's reset
+bias that tracks at fast and hot, and filtered references) were built block by block and
+merged in commit bdfea93. That merged channel's transient stalls at power-up (22 Newton
+iterations per time point against 2.3), so the main bench did not finish, and the merge was
+reverted in the next commit. `doc/notes/channel-integration-runtime.md` gives the figures.
 
 ![main bench at tt](doc/main_tt.png)
 
