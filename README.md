@@ -26,7 +26,7 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 61c5631
+`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 44f7da4
 (verdict SIGNOFF OPEN). Where a row is judged at several corners, the worst value and its
 corner are given, with the spread. ENC is an estimate from `.noise` with the DAC held at its
 calibrated code and the clock stopped, since ngspice has no periodic noise analysis.
@@ -94,7 +94,8 @@ with its flow scripts, and the sky130A PDK under `PDK_ROOT`. Debian's `python3-p
 | `bash .ci/run` | CI: builds, tests, `signoff run signoff/cocara.toml`, prints `signoff/pending` |
 
 Measured times on this machine (8 cores): the main bench takes 1 min 40 s on one thread at
-tt, and the whole of `.ci/run` took 22 to 24 min.
+tt, and the whole of `.ci/run` on a clean clone of commit 44f7da4 took 15.4 min with the
+machine to itself (earlier runs on a shared machine took 22 to 24 min).
 
 ## Documents
 
