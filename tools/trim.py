@@ -130,8 +130,6 @@ def device_noise(text):
         path, element, volts = match.group(1).lower(), match.group(2).lower(), float(match.group(3))
         if element in NOISE_SOURCES or element.endswith(("_1overf", "_thermal")):
             continue
-        if path.split(".")[-1] in NOISE_SOURCES:
-            continue
         squares[path] = squares.get(path, 0.0) + volts * volts
     return {path: math.sqrt(value) for path, value in squares.items()}
 
@@ -175,14 +173,17 @@ def noise_figures():
     if "onoise_total" not in values:
         raise BenchError("no integrated output noise")
     total = values["onoise_total"]
-    per_electron = response["amplitude"] / response["charge_fc"] * measure.ELECTRON_FC
+
+    def enc(volts):
+        return enc_electrons(volts, response["amplitude"], response["charge_fc"])
+
     groups = noise_groups(device_noise((folder / "noise.log").read_text()), total)
     lines = [f"{'group':<28} {'ENC, e- rms':>12}"]
-    lines += [f"{group:<28} {volts / per_electron:12.1f}" for group, volts in groups]
-    lines.append(f"{'total':<28} {total / per_electron:12.1f}")
+    lines += [f"{group:<28} {enc(volts):12.1f}" for group, volts in groups]
+    lines.append(f"{'total':<28} {enc(total):12.1f}")
     (folder / "noise_groups.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return [("cal_code", code), ("enc_e", enc_electrons(total, response["amplitude"], response["charge_fc"]))]
+    return [("cal_code", code), ("enc_e", enc(total))]
 
 
 def psrr_figures():
