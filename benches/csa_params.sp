@@ -7,14 +7,17 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Rref iref 0 1G
 Cref iref 0 1p
-Xbias iref ibcsa irst iu vcm va vsp vsn vr vth vdd 0 bias
+Xbias iref ibcsa irst iu vcm va vsp vsn vr vth 0 vdd 0 bias
 XMdac iu iu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CSA WITH DETECTOR AND SHAPER INPUT LOAD
 Xcsa in x ibcsa irst 0 0 vdd 0 csa
 Cdet in 0 {cdet}
 Rdet in 0 100G
-XCa x 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* The shaper input is Ca into Cb at node A, which its gigaohm bias holds at va
+XCa x xa sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCb xa 0 sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
+Ra xa va 1G
 
 * CHARGE
 * Electrons at 20 us, 20 ns base with 5 ns edges, as in the channel benches.

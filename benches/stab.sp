@@ -1,78 +1,120 @@
-Loop stability: CSA with the preset open and closed, output section, shaper ringing
+Loop stability: CSA with the preset and the precharge open and closed, output section, shaper ringing
 .param cdet=5p
+* Gear integration, because the shapers' transient converges slowly under the trapezoidal rule at slow_cold
+.option method=gear
 
 * CSA LOOP
 
 * The loop is broken at the amplifier input by using two copies of the csa. Copy a is driven at
 * its input and gives the csa_forward gain into the real load. Copy b is driven at its output and
 * gives the feedback ratio into the detector and the input device. Both keep their DC point
-* through a huge inductor from out to in.
-.subckt csa_loop vdd vss rst test
-Xa csa_ain csa_aout csa_aib csa_airst rst vss vdd vss csa
-Ia vdd csa_aib 2u
-Iar vdd csa_airst 100n
-La csa_aout csa_ain 1e9
+* through the csa's own reset, or through the precharge switches when they are closed. Each copy
+* has its own bias block on a bench reference, and X carries the shaper's input, Ca into Cb at
+* node A.
+.subckt csa_loop vdd vss rst pre test
+Iiref_a vdd csa_airef 1u
+Rref_a csa_airef vss 1G
+Cref_a csa_airef vss 1p
+Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vss bias
+XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa
 Ca test csa_ain 1
-XCLa csa_aout vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCa_a csa_aout csa_anode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCb_a csa_anode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
+Ra_a csa_anode csa_ava 1G
 
-Xb csa_bin csa_bout csa_bib csa_birst rst vss vdd vss csa
-Ib vdd csa_bib 2u
-Ibr vdd csa_birst 100n
-Lb csa_bout csa_bin 1e9
+Iiref_b vdd csa_biref 1u
+Rref_b csa_biref vss 1G
+Cref_b csa_biref vss 1p
+Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn csa_bvr csa_bvth rst vdd vss bias
+XMdac_b csa_biu csa_biu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb csa_bin csa_bout csa_bib csa_birst rst pre vdd vss csa
 Cb test csa_bout 1
-XCLb csa_bout vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCa_b csa_bout csa_bnode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCb_b csa_bnode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
+Ra_b csa_bnode csa_bva 1G
 Cdet csa_bin vss {cdet}
 Rdet csa_bin vss 100G
 .ends
 
 Vdd vdd 0 {vdd}
 Vtest csa_test 0 0 ac 1
-Xcsa_open vdd 0 0 csa_test csa_loop
-Xcsa_preset vdd 0 vdd csa_test csa_loop
+Xcsa_open vdd 0 0 0 csa_test csa_loop
+Xcsa_preset vdd 0 vdd 0 csa_test csa_loop
+Xcsa_precharge vdd 0 vdd vdd csa_test csa_loop
 
 * OUTPUT SECTION AND SHAPER
-.param sh_ib0=2.025u sh_ib63=5.175u sh_xstep=0.718
+.param sh_iu=16.67n sh_n0=13 sh_xstep=0.73
+.param sh_ib0={sh_iu*(sh_n0+0.5)} sh_ib63={sh_iu*(sh_n0+63.5)}
 
-* GM9 LOOP FIXTURE
-* A copy of the output section with the gm9 inverting input broken by Vbrk.
-* v1 and v2 are held, and the feedback units load out as in the shaper.
+* HALF-NODE LOOP FIXTURE
+* The output section's only local loop is the pair that sets half = (out + vcm)/2. Both OTAs
+* are broken at their inverting inputs by Vbrk, out is held at vcm, and f1 and f2 load half.
 .subckt sh_gainloop out ibsink vcm vdd vss
-XMD1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Vsense ib ibsink 0
-XML8A1 b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8A2 b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8B1 b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML8B2 b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML9 b9 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vv1 v1 vss 0.66
-Vv2 v2 vss 0.66
-X8a v1 v2 out b8a vdd vss ota
-X8b v1 v2 out b8b vdd vss ota
-X9 vcm fbk out b9 vdd vss ota
+XMLDA bda ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xda vcm fbk out bda vdd vss ota
+Xdb vcm fbk out bdb vdd vss ota
 Vbrk fbk out dc 0 ac 1
-XCout out vss sky130_fd_pr__cap_mim_m3_1 W=37.23 L=37.23 MF=1
-Cnext out vss 0.5p
+XCh out vss sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1
+Cwh out vss 5f
 Xf1 vcm out h1 bf1 vdd vss ota
 Xf2 out vcm h2 bf2 vdd vss ota
-Vh1 h1 vss 0.66
-Vh2 h2 vss 0.66
+Vh1 h1 vss 0.41
+Vh2 h2 vss 0.41
+.ends
+
+* INJECTOR LOOP FIXTURE
+* The capsim's injector holds V2 (here out) on the node's parasitics alone, the fastest loop in
+* the shaper. It is broken at the injector's inverting input. The 100 MOhm gives V2 a DC level
+* that the shaper's f2 loop would otherwise set.
+.subckt sh_injloop out ibsink vcm vdd vss
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Vsense ib ibsink 0
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLI bi ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLH bh ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XML8A b8a ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XML8B b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xfol1 out y y bf1 vdd vss ota
+Xfol2 out y y bf2 vdd vss ota
+Xinj y fbk out bi vdd vss ota
+Vbrk fbk out dc 0 ac 1
+XCy y vss sky130_fd_pr__cap_mim_m3_1 W=97.6 L=97.6 MF=1
+Cwy y vss 5f
+Xf2 vcm vcm out bh vdd vss ota
+X8a v1h out o8 b8a vdd vss ota
+X8b v1h out o8 b8b vdd vss ota
+Vv1h v1h vss 0.41
+Vo8 o8 vss 0.55
+XCv2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Cwv2 out vss 5f
+Rdc out vl 100meg
+Vvl vl vss 0.41
 .ends
 
 * SUPPLY AND REFERENCES
 Vsh_dd sh_vdd 0 {vdd}
-Vsh_cm sh_vcm 0 0.8
-Vsh_va sh_va 0 0.66
+Vsh_cm sh_vcm 0 0.55
+Vsh_va sh_va 0 0.41
 
 * LOOP AT CODES 0 AND 63
 Ish_lp0 sh_lib0 0 {sh_ib0}
 Ish_lp63 sh_lib63 0 {sh_ib63}
 Xsh_lp0 sh_lout0 sh_lib0 sh_vcm sh_vdd 0 sh_gainloop
 Xsh_lp63 sh_lout63 sh_lib63 sh_vcm sh_vdd 0 sh_gainloop
+Ish_lp0i sh_lib0i 0 {sh_ib0}
+Ish_lp63i sh_lib63i 0 {sh_ib63}
+Xsh_lp0i sh_lout0i sh_lib0i sh_vcm sh_vdd 0 sh_injloop
+Xsh_lp63i sh_lout63i sh_lib63i sh_vcm sh_vdd 0 sh_injloop
 
 * SHAPER STEP AT CODES 0 AND 63
+.option method=gear
 Ish_ib0 sh_ib0 0 {sh_ib0}
 Ish_ib63 sh_ib63 0 {sh_ib63}
 Vsh_x sh_x 0 pwl(0 0.4 10u 0.4 10.005u {0.4+sh_xstep})
@@ -84,7 +126,7 @@ Csh_next63 sh_out63 0 0.5p
 
 .control
 set num_threads=1
-save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk
+save xcsa_open.csa_ain xcsa_open.csa_aout xcsa_open.csa_bin xcsa_open.csa_bout xcsa_preset.csa_ain xcsa_preset.csa_aout xcsa_preset.csa_bin xcsa_preset.csa_bout xcsa_precharge.csa_ain xcsa_precharge.csa_aout xcsa_precharge.csa_bin xcsa_precharge.csa_bout sh_lout0 sh_lout63 xsh_lp0.fbk xsh_lp63.fbk sh_lout0i sh_lout63i xsh_lp0i.fbk xsh_lp63i.fbk
 ac dec 40 10 1g
 
 * CSA
@@ -103,7 +145,11 @@ if csa_fc > 0 & csa_ph < 0
 end
 let csa_forward = v(xcsa_open.csa_aout)/v(xcsa_open.csa_ain)
 let csa_forward_db = db(csa_forward)
+let csa_gain_db = -1
 meas ac csa_gain_db find csa_forward_db at=10
+if csa_gain_db > 0
+  print csa_gain_db
+end
 
 * PRESET CLOSED
 let csa_preset_fc = -1
@@ -118,10 +164,23 @@ if csa_preset_fc > 0 & csa_preset_ph < 0
   print csa_preset_pm_deg
 end
 
+* PRECHARGE CLOSED
+let csa_precharge_fc = -1
+let csa_precharge_ph = 1
+let csa_pc_loopgain = -(v(xcsa_precharge.csa_aout)/v(xcsa_precharge.csa_ain))*(v(xcsa_precharge.csa_bin)/v(xcsa_precharge.csa_bout))
+let csa_pc_loopdb = db(csa_pc_loopgain)
+let csa_pc_loopph = cph(csa_pc_loopgain)*180/pi
+meas ac csa_precharge_fc when csa_pc_loopdb=0 fall=1
+meas ac csa_precharge_ph find csa_pc_loopph at=csa_precharge_fc
+if csa_precharge_fc > 0 & csa_precharge_ph < 0
+  let csa_precharge_pm_deg = 180 + csa_precharge_ph
+  print csa_precharge_pm_deg
+end
+
 * OUTPUT SECTION
 let ok = 1
 let worst_pm = 1000
-foreach code 0 63
+foreach code 0 63 0i 63i
   let t = -v(sh_lout{$code})/v(xsh_lp{$code}.fbk)
   let mag = abs(t)
   let ph = 180/pi*cph(t)

@@ -1,16 +1,18 @@
 Shaper step response held 40 us, residue and peaking time at codes 0 and 63
-.param ib0=2.025u ib63=5.175u xstep=0.718
+.param iu=16.67n n0=13 xstep=0.73
+.param ib0={iu*(n0+0.5)} ib63={iu*(n0+63.5)}
+.option method=gear
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
-Vcm vcm 0 0.8
-Vva va 0 0.66
+Vcm vcm 0 0.55
+Vva va 0 0.41
 
 * DAC CURRENT AT CODES 0 AND 63
 Iib0 ib0 0 {ib0}
 Iib63 ib63 0 {ib63}
 
-* X STEP, 0.28 V AT A, 5 NS EDGE
+* X STEP OF 60 FC, 5 NS EDGE
 Vx x 0 pwl(0 0.4 10u 0.4 10.005u {0.4+xstep})
 Vrst rst 0 pwl(0 {vdd} 4u {vdd} 4.005u 0)
 

@@ -13,6 +13,7 @@ module cal_fsm #(
     input  logic            q,         // replica ended above vth
     output logic [BITS-1:0] code,
     output logic            rep_rst,   // hold the integrator at vr
+    output logic            chop,      // replica inputs and output branches swapped
     output logic            cmp_clk,
     output logic            csa_rst,   // preset of the CSA and node A
     output logic            csa_pre,   // precharge of the CSA input
@@ -32,6 +33,7 @@ module cal_fsm #(
     localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
     localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] INTEGRATE_LAST = COUNT_WIDTH'(INTEGRATE_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] CHOP_START = COUNT_WIDTH'(INTEGRATE_CYCLES / 2 - 1);
     localparam logic [PRECHARGE_WIDTH-1:0] PRECHARGE_LAST = PRECHARGE_WIDTH'(PRECHARGE_CYCLES);
 
     state_t state;
@@ -47,6 +49,7 @@ module cal_fsm #(
             count     <= '0;
             code      <= BITS'(1) << (BITS - 1);
             rep_rst   <= 1'b1;
+            chop      <= 1'b0;
             cmp_clk   <= 1'b0;
             csa_rst   <= 1'b1;
             cal_done  <= 1'b0;
@@ -64,6 +67,7 @@ module cal_fsm #(
                 end
 
                 INTEGRATE: begin
+                    if (count == CHOP_START) chop <= 1'b1;
                     if (count == INTEGRATE_LAST) begin
                         state   <= COMPARE;
                         cmp_clk <= 1'b1;
@@ -72,9 +76,12 @@ module cal_fsm #(
                     end
                 end
 
+                // Chop falls with rep_rst, one cycle after the strobe, so that the
+                // charge of its switches never reaches out while the comparator decides.
                 COMPARE: begin
                     cmp_clk <= 1'b0;
                     rep_rst <= 1'b1;
+                    chop    <= 1'b0;
                     if (q) code[bit_index] <= 1'b0;
                     if (bit_index == 0) begin
                         csa_rst  <= 1'b0;

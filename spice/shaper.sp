@@ -1,26 +1,24 @@
 .subckt shaper in out va vcm ib rst vdd vss
 
 * IB DIODE, DRAWN BY THE DAC
-XMD1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, one unit feeds half an OTA
-XMD2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one leg, so every OTA runs at itune
 
-* MIRROR LEGS
-XMLI1 bin ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm_in
-XMLI2 bin ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLT1 bterm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm_term
-XMLT2 bterm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feedback from out, half units
-XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MIRROR LEGS, ONE PER OTA
+XMLI bin ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 240 um2 keeps the gm mismatch near 0.25%
+XMLT bterm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLF1 bf1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLDA bda ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * COUPLING
-XCa in a sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-XCb a vss sky130_fd_pr__cap_mim_m3_1 W=29.0 L=29.0 MF=1 $ k = 0.365 with the node parasitics, centres the gain at 3.26 mV/fC
+XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.29 pF
+XCb a vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ k = 0.28 with the parasitics of A, for 3.248 mV/fC at tt
 Cwa a vss 5f $ wire estimate
 
 * BIAS OF A
 * The string's gate rides on A through Cg, so a rising A never turns it on harder.
 * The gate is preset to one VSG below va while rst is high and then floats on Cg.
-XMLR nr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
+XMLR nr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.05 uA
 XMNRD nr nr vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNRS rg nr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA to nA sink for the diodes
 XMRD0 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diodes, 14 in parallel
@@ -54,16 +52,26 @@ XMR11 rs12 rgate rs11 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29
 XMR12 a rgate rs12 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA a rst va vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset of A
 
-* LADDER, R = 1/gm
+* LADDER, R = 1/gm OF ONE OTA
 Xin a vcm v1 bin vdd vss ota
 Xterm vcm v1 v1 bterm vdd vss ota
-Xf1 vcm out v1 bf1 vdd vss ota $ out carries 2 VL, so the feedback is half a unit
-XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=17.43 L=17.43 MF=1 $ 0.404 C_unit with the node parasitics
+XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=36.6 L=36.6 MF=1 $ 0.404 C_unit with the node parasitics
 Cwv1 v1 vss 5f $ wire estimate
-Xf2 out vcm v2 bf2 vdd vss ota
-Xc2 v2 ib vdd vss capsim $ C2 = 1.298 C_unit
-Cwv2 v2 vss 5f $ wire estimate
 
-* OUTPUT SECTION
+* HALF OF OUT
+* out carries 2 VL, so the feedback into V1 and V2 needs half a unit. Two OTAs in unity
+* feedback set half = (out + vcm)/2 by instance count, and f1 and f2 are whole OTAs on it.
+Xda out half half bda vdd vss ota
+Xdb vcm half half bdb vdd vss ota
+XCh half vss sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1 $ 2.5 pF keeps the half loop under 1 MHz, where the units still leave it 60 degrees
+Cwh half vss 5f $ wire estimate
+Xf1 vcm half v1 bf1 vdd vss ota
+
+* OUTPUT SECTION AND C2
 Xgain v1 v2 out vcm ib vdd vss gain
+Xc2 v2 ib vdd vss capsim $ C2 = 1.298 C_unit, and its series 1/gm is the whole of RL
+XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xf2 half vcm v2 bf2 vdd vss ota
+XCv2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 $ 1 pF does the same for the injector loop
+Cwv2 v2 vss 5f $ wire estimate
 .ends

@@ -14,6 +14,7 @@ C {opin.sym} -400 -280 0 0 {name=p7 lab=vsp}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=vsn}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vr}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=vth}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=rst}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -235,45 +236,85 @@ C {lab_pin.sym} 20 1050 0 1 {name=l164 lab=irst_s}
 C {lab_pin.sym} -20 1080 0 0 {name=l165 lab=vbpc}
 C {lab_pin.sym} 20 1110 0 1 {name=l166 lab=irst}
 C {lab_pin.sym} 20 1080 0 1 {name=l167 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R0 W=1.41 L=378.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R0 W=1.41 L=636.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1230 0 0 {name=l168 lab=vth}
 C {lab_pin.sym} 0 1290 0 0 {name=l169 lab=vsp}
 C {lab_pin.sym} -20 1260 0 0 {name=l170 lab=vss}
-T {175 mV at 2 uA} 40 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 1260 0 0 {name=R1 W=1.41 L=161.49 model=res_high_po spiceprefix=X mult=1}
+T {285 mV at 1.94 uA} 40 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1260 0 0 {name=R1 W=1.41 L=166.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1230 0 0 {name=l171 lab=vsp}
-C {lab_pin.sym} 260 1290 0 0 {name=l172 lab=vcm}
+C {lab_pin.sym} 260 1290 0 0 {name=l172 lab=vcm_tap}
 C {lab_pin.sym} 240 1260 0 0 {name=l173 lab=vss}
-T {75 mV at 2 uA} 300 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1260 0 0 {name=R2 W=1.41 L=161.49 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 1230 0 0 {name=l174 lab=vcm}
+T {75 mV at 1.94 uA} 300 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1260 0 0 {name=R2 W=1.41 L=166.52 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1230 0 0 {name=l174 lab=vcm_tap}
 C {lab_pin.sym} 520 1290 0 0 {name=l175 lab=vsn}
 C {lab_pin.sym} 500 1260 0 0 {name=l176 lab=vss}
-T {75 mV at 2 uA} 560 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 1260 0 0 {name=R3 W=1.41 L=139.79 model=res_high_po spiceprefix=X mult=1}
+T {75 mV at 1.94 uA} 560 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1260 0 0 {name=R3 W=1.41 L=9.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1230 0 0 {name=l177 lab=vsn}
-C {lab_pin.sym} 780 1290 0 0 {name=l178 lab=va}
+C {lab_pin.sym} 780 1290 0 0 {name=l178 lab=vr}
 C {lab_pin.sym} 760 1260 0 0 {name=l179 lab=vss}
-T {65 mV at 2 uA} 820 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 1260 0 0 {name=R4 W=1.41 L=128.95 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 1230 0 0 {name=l180 lab=va}
-C {lab_pin.sym} 1040 1290 0 0 {name=l181 lab=vr}
+T {5 mV at 1.94 uA} 820 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1260 0 0 {name=R4 W=1.41 L=132.98 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1230 0 0 {name=l180 lab=vr}
+C {lab_pin.sym} 1040 1290 0 0 {name=l181 lab=va}
 C {lab_pin.sym} 1020 1260 0 0 {name=l182 lab=vss}
-T {60 mV at 2 uA} 1080 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 1260 0 0 {name=R5 W=1.41 L=324.18 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 1230 0 0 {name=l183 lab=vr}
-C {lab_pin.sym} 1300 1290 0 0 {name=l184 lab=vr_1}
+T {60 mV at 1.94 uA} 1080 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 1260 0 0 {name=R5 W=1.41 L=334.24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1230 0 0 {name=l183 lab=va}
+C {lab_pin.sym} 1300 1290 0 0 {name=l184 lab=va_1}
 C {lab_pin.sym} 1280 1260 0 0 {name=l185 lab=vss}
-T {600 mV at 2 uA} 1340 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 1260 0 0 {name=R6 W=1.41 L=324.18 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1560 1230 0 0 {name=l186 lab=vr_1}
-C {lab_pin.sym} 1560 1290 0 0 {name=l187 lab=vr_2}
+T {410 mV at 1.94 uA} 1340 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 1260 0 0 {name=R6 W=1.41 L=334.24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 1230 0 0 {name=l186 lab=va_1}
+C {lab_pin.sym} 1560 1290 0 0 {name=l187 lab=va_2}
 C {lab_pin.sym} 1540 1260 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 1260 0 0 {name=R7 W=1.41 L=324.18 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1230 0 0 {name=l189 lab=vr_2}
-C {lab_pin.sym} 1820 1290 0 0 {name=l190 lab=vr_3}
+C {sky130_fd_pr/res_high_po.sym} 1820 1260 0 0 {name=R7 W=1.41 L=244.79 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1230 0 0 {name=l189 lab=va_2}
+C {lab_pin.sym} 1820 1290 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 1800 1260 0 0 {name=l191 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=R8 W=1.41 L=324.18 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1410 0 0 {name=l192 lab=vr_3}
-C {lab_pin.sym} 0 1470 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} -20 1440 0 0 {name=l194 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=RF0 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1590 0 0 {name=l501 lab=vcm_tap}
+C {lab_pin.sym} 0 1650 0 0 {name=l502 lab=vcm_1}
+C {lab_pin.sym} -20 1620 0 0 {name=l503 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 260 1620 0 0 {name=RF1 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1590 0 0 {name=l504 lab=vcm_1}
+C {lab_pin.sym} 260 1650 0 0 {name=l505 lab=vcm_2}
+C {lab_pin.sym} 240 1620 0 0 {name=l506 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 1620 0 0 {name=RF2 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1590 0 0 {name=l507 lab=vcm_2}
+C {lab_pin.sym} 520 1650 0 0 {name=l508 lab=vcm_3}
+C {lab_pin.sym} 500 1620 0 0 {name=l509 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 780 1620 0 0 {name=RF3 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1590 0 0 {name=l510 lab=vcm_3}
+C {lab_pin.sym} 780 1650 0 0 {name=l511 lab=vcm}
+C {lab_pin.sym} 760 1620 0 0 {name=l512 lab=vss}
+T {vcm filter, 12 MOhm} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1620 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 1040 1590 0 0 {name=l513 lab=vcm}
+C {lab_pin.sym} 1040 1650 0 0 {name=l514 lab=vss}
+T {5.5 pF, 2.4 kHz, settles within the preset} 1080 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1620 0 0 {name=MSF W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1590 0 1 {name=l515 lab=vcm_tap}
+C {lab_pin.sym} 1280 1620 0 0 {name=l516 lab=rst}
+C {lab_pin.sym} 1320 1650 0 1 {name=l517 lab=vcm}
+C {lab_pin.sym} 1320 1620 0 1 {name=l518 lab=vss}
+T {filter shorted during preset} 1340 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l701 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l702 lab=rst}
+C {lab_pin.sym} 20 1830 0 1 {name=l703 lab=rstb}
+C {lab_pin.sym} 20 1800 0 1 {name=l704 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1800 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 1 {name=l705 lab=rstb}
+C {lab_pin.sym} 240 1800 0 0 {name=l706 lab=rst}
+C {lab_pin.sym} 280 1830 0 1 {name=l707 lab=vss}
+C {lab_pin.sym} 280 1800 0 1 {name=l708 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MSFD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l709 lab=vcm}
+C {lab_pin.sym} 500 1800 0 0 {name=l710 lab=rstb}
+C {lab_pin.sym} 540 1830 0 1 {name=l711 lab=vcm}
+C {lab_pin.sym} 540 1800 0 1 {name=l712 lab=vss}
+T {half-size dummy} 560 1760 0 0 0.2 0.2 {}
+T {rstb for the dummy} 40 1760 0 0 0.2 0.2 {}

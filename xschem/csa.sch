@@ -26,63 +26,63 @@ C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 T {input cascode} 320 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPS0 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=vbpf}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=fold}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {12 source units, 4 uA each} 580 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MPS1 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vbp}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=vbpf}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=fold}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPS2 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbp}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbpf}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=fold}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS3 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vbpf}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=fold}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MPS4 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=vbp}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=vbpf}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=fold}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPS5 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=vbp}
+C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=vbpf}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 lab=fold}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 180 0 0 {name=MPS6 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 180 0 0 {name=l34 lab=vbp}
+C {lab_pin.sym} -20 180 0 0 {name=l34 lab=vbpf}
 C {lab_pin.sym} 20 210 0 1 {name=l35 lab=fold}
 C {lab_pin.sym} 20 180 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 260 180 0 0 {name=MPS7 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 150 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 240 180 0 0 {name=l38 lab=vbp}
+C {lab_pin.sym} 240 180 0 0 {name=l38 lab=vbpf}
 C {lab_pin.sym} 280 210 0 1 {name=l39 lab=fold}
 C {lab_pin.sym} 280 180 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 520 180 0 0 {name=MPS8 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 150 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 500 180 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} 500 180 0 0 {name=l42 lab=vbpf}
 C {lab_pin.sym} 540 210 0 1 {name=l43 lab=fold}
 C {lab_pin.sym} 540 180 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 180 0 0 {name=MPS9 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 150 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 760 180 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 760 180 0 0 {name=l46 lab=vbpf}
 C {lab_pin.sym} 800 210 0 1 {name=l47 lab=fold}
 C {lab_pin.sym} 800 180 0 1 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 180 0 0 {name=MPS10 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 150 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1020 180 0 0 {name=l50 lab=vbp}
+C {lab_pin.sym} 1020 180 0 0 {name=l50 lab=vbpf}
 C {lab_pin.sym} 1060 210 0 1 {name=l51 lab=fold}
 C {lab_pin.sym} 1060 180 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 180 0 0 {name=MPS11 W=11.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1280 180 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 1280 180 0 0 {name=l54 lab=vbpf}
 C {lab_pin.sym} 1320 210 0 1 {name=l55 lab=fold}
 C {lab_pin.sym} 1320 180 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 180 0 0 {name=MPC W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,16 +166,16 @@ C {sky130_fd_pr/res_high_po.sym} 260 720 0 0 {name=RF W=0.35 L=4000 model=res_hi
 C {lab_pin.sym} 260 690 0 0 {name=l117 lab=ib}
 C {lab_pin.sym} 260 750 0 0 {name=l118 lab=ibf}
 C {lab_pin.sym} 240 720 0 0 {name=l119 lab=vss}
-T {ib filter, 20 kHz} 300 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CFIL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {ib filter, 5 kHz} 300 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CFIL model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 520 690 0 0 {name=l120 lab=ibf}
 C {lab_pin.sym} 520 750 0 0 {name=l121 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 720 0 0 {name=MFS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 690 0 1 {name=l122 lab=ib}
-C {lab_pin.sym} 760 720 0 0 {name=l123 lab=pre}
+C {lab_pin.sym} 760 720 0 0 {name=l123 lab=rst}
 C {lab_pin.sym} 800 750 0 1 {name=l124 lab=ibf}
 C {lab_pin.sym} 800 720 0 1 {name=l125 lab=vss}
-T {filter bypass while pre} 840 680 0 0 0.2 0.2 {}
+T {filter bypass while rst} 840 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=MPCB W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 690 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 1020 720 0 0 {name=l127 lab=vpc}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1060 720 0 1 {name=l129 lab=vdd}
 T {sets fold 0.25 V below vdd} 1100 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 720 0 0 {name=MPN W=2.9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 690 0 1 {name=l130 lab=vdd}
-C {lab_pin.sym} 1280 720 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} 1280 720 0 0 {name=l131 lab=vbpf}
 C {lab_pin.sym} 1320 750 0 1 {name=l132 lab=vnc}
 C {lab_pin.sym} 1320 720 0 1 {name=l133 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MNCB W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -258,88 +258,88 @@ C {lab_pin.sym} 1020 1080 0 0 {name=l183 lab=irst}
 C {lab_pin.sym} 1060 1110 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 1060 1080 0 1 {name=l185 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1080 0 0 {name=MNRS W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1050 0 1 {name=l186 lab=rgate}
+C {lab_pin.sym} 1320 1050 0 1 {name=l186 lab=rdrain}
 C {lab_pin.sym} 1280 1080 0 0 {name=l187 lab=irst}
 C {lab_pin.sym} 1320 1110 0 1 {name=l188 lab=vss}
 C {lab_pin.sym} 1320 1080 0 1 {name=l189 lab=vss}
-T {irst/10} 1360 1040 0 0 0.2 0.2 {}
+T {irst/5 into rdrain, irst/10 back through MCG} 1360 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1080 0 0 {name=MD0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1050 0 1 {name=l190 lab=out}
 C {lab_pin.sym} 1540 1080 0 0 {name=l191 lab=rgate}
-C {lab_pin.sym} 1580 1110 0 1 {name=l192 lab=rgate}
+C {lab_pin.sym} 1580 1110 0 1 {name=l192 lab=rdrain}
 C {lab_pin.sym} 1580 1080 0 1 {name=l193 lab=out}
-T {gate one VSG below out, 14 units in parallel} 1620 1040 0 0 0.2 0.2 {}
+T {replica, 14 units, drains held low by MCG} 1620 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1080 0 0 {name=MD1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 1050 0 1 {name=l194 lab=out}
 C {lab_pin.sym} 1800 1080 0 0 {name=l195 lab=rgate}
-C {lab_pin.sym} 1840 1110 0 1 {name=l196 lab=rgate}
+C {lab_pin.sym} 1840 1110 0 1 {name=l196 lab=rdrain}
 C {lab_pin.sym} 1840 1080 0 1 {name=l197 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1260 0 0 {name=MD2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l198 lab=out}
 C {lab_pin.sym} -20 1260 0 0 {name=l199 lab=rgate}
-C {lab_pin.sym} 20 1290 0 1 {name=l200 lab=rgate}
+C {lab_pin.sym} 20 1290 0 1 {name=l200 lab=rdrain}
 C {lab_pin.sym} 20 1260 0 1 {name=l201 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1260 0 0 {name=MD3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1230 0 1 {name=l202 lab=out}
 C {lab_pin.sym} 240 1260 0 0 {name=l203 lab=rgate}
-C {lab_pin.sym} 280 1290 0 1 {name=l204 lab=rgate}
+C {lab_pin.sym} 280 1290 0 1 {name=l204 lab=rdrain}
 C {lab_pin.sym} 280 1260 0 1 {name=l205 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1260 0 0 {name=MD4 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1230 0 1 {name=l206 lab=out}
 C {lab_pin.sym} 500 1260 0 0 {name=l207 lab=rgate}
-C {lab_pin.sym} 540 1290 0 1 {name=l208 lab=rgate}
+C {lab_pin.sym} 540 1290 0 1 {name=l208 lab=rdrain}
 C {lab_pin.sym} 540 1260 0 1 {name=l209 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1260 0 0 {name=MD5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 1 {name=l210 lab=out}
 C {lab_pin.sym} 760 1260 0 0 {name=l211 lab=rgate}
-C {lab_pin.sym} 800 1290 0 1 {name=l212 lab=rgate}
+C {lab_pin.sym} 800 1290 0 1 {name=l212 lab=rdrain}
 C {lab_pin.sym} 800 1260 0 1 {name=l213 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1260 0 0 {name=MD6 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 1 {name=l214 lab=out}
 C {lab_pin.sym} 1020 1260 0 0 {name=l215 lab=rgate}
-C {lab_pin.sym} 1060 1290 0 1 {name=l216 lab=rgate}
+C {lab_pin.sym} 1060 1290 0 1 {name=l216 lab=rdrain}
 C {lab_pin.sym} 1060 1260 0 1 {name=l217 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1260 0 0 {name=MD7 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l218 lab=out}
 C {lab_pin.sym} 1280 1260 0 0 {name=l219 lab=rgate}
-C {lab_pin.sym} 1320 1290 0 1 {name=l220 lab=rgate}
+C {lab_pin.sym} 1320 1290 0 1 {name=l220 lab=rdrain}
 C {lab_pin.sym} 1320 1260 0 1 {name=l221 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1260 0 0 {name=MD8 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 1 {name=l222 lab=out}
 C {lab_pin.sym} 1540 1260 0 0 {name=l223 lab=rgate}
-C {lab_pin.sym} 1580 1290 0 1 {name=l224 lab=rgate}
+C {lab_pin.sym} 1580 1290 0 1 {name=l224 lab=rdrain}
 C {lab_pin.sym} 1580 1260 0 1 {name=l225 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1260 0 0 {name=MD9 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 1230 0 1 {name=l226 lab=out}
 C {lab_pin.sym} 1800 1260 0 0 {name=l227 lab=rgate}
-C {lab_pin.sym} 1840 1290 0 1 {name=l228 lab=rgate}
+C {lab_pin.sym} 1840 1290 0 1 {name=l228 lab=rdrain}
 C {lab_pin.sym} 1840 1260 0 1 {name=l229 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MD10 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l230 lab=out}
 C {lab_pin.sym} -20 1440 0 0 {name=l231 lab=rgate}
-C {lab_pin.sym} 20 1470 0 1 {name=l232 lab=rgate}
+C {lab_pin.sym} 20 1470 0 1 {name=l232 lab=rdrain}
 C {lab_pin.sym} 20 1440 0 1 {name=l233 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1440 0 0 {name=MD11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1410 0 1 {name=l234 lab=out}
 C {lab_pin.sym} 240 1440 0 0 {name=l235 lab=rgate}
-C {lab_pin.sym} 280 1470 0 1 {name=l236 lab=rgate}
+C {lab_pin.sym} 280 1470 0 1 {name=l236 lab=rdrain}
 C {lab_pin.sym} 280 1440 0 1 {name=l237 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1440 0 0 {name=MD12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1410 0 1 {name=l238 lab=out}
 C {lab_pin.sym} 500 1440 0 0 {name=l239 lab=rgate}
-C {lab_pin.sym} 540 1470 0 1 {name=l240 lab=rgate}
+C {lab_pin.sym} 540 1470 0 1 {name=l240 lab=rdrain}
 C {lab_pin.sym} 540 1440 0 1 {name=l241 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1440 0 0 {name=MD13 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1410 0 1 {name=l242 lab=out}
 C {lab_pin.sym} 760 1440 0 0 {name=l243 lab=rgate}
-C {lab_pin.sym} 800 1470 0 1 {name=l244 lab=rgate}
+C {lab_pin.sym} 800 1470 0 1 {name=l244 lab=rdrain}
 C {lab_pin.sym} 800 1440 0 1 {name=l245 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1620 0 0 {name=MR0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l246 lab=out}
 C {lab_pin.sym} -20 1620 0 0 {name=l247 lab=rgate}
 C {lab_pin.sym} 20 1650 0 1 {name=l248 lab=rs1}
 C {lab_pin.sym} 20 1620 0 1 {name=l249 lab=out}
-T {reset, 13 units in series, 1.1 GOhm, wells on out} 60 1580 0 0 0.2 0.2 {}
+T {reset, 9 units in series, 1.1 GOhm, wells on out} 60 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1620 0 0 {name=MR1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1590 0 1 {name=l250 lab=rs1}
 C {lab_pin.sym} 240 1620 0 0 {name=l251 lab=rgate}
@@ -378,28 +378,8 @@ C {lab_pin.sym} 1840 1620 0 1 {name=l277 lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MR8 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l278 lab=rs8}
 C {lab_pin.sym} -20 1800 0 0 {name=l279 lab=rgate}
-C {lab_pin.sym} 20 1830 0 1 {name=l280 lab=rs9}
+C {lab_pin.sym} 20 1830 0 1 {name=l280 lab=in}
 C {lab_pin.sym} 20 1800 0 1 {name=l281 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1800 0 0 {name=MR9 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 1770 0 1 {name=l282 lab=rs9}
-C {lab_pin.sym} 240 1800 0 0 {name=l283 lab=rgate}
-C {lab_pin.sym} 280 1830 0 1 {name=l284 lab=rs10}
-C {lab_pin.sym} 280 1800 0 1 {name=l285 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1800 0 0 {name=MR10 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 1 {name=l286 lab=rs10}
-C {lab_pin.sym} 500 1800 0 0 {name=l287 lab=rgate}
-C {lab_pin.sym} 540 1830 0 1 {name=l288 lab=rs11}
-C {lab_pin.sym} 540 1800 0 1 {name=l289 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1800 0 0 {name=MR11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 1 {name=l290 lab=rs11}
-C {lab_pin.sym} 760 1800 0 0 {name=l291 lab=rgate}
-C {lab_pin.sym} 800 1830 0 1 {name=l292 lab=rs12}
-C {lab_pin.sym} 800 1800 0 1 {name=l293 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MR12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1770 0 1 {name=l294 lab=rs12}
-C {lab_pin.sym} 1020 1800 0 0 {name=l295 lab=rgate}
-C {lab_pin.sym} 1060 1830 0 1 {name=l296 lab=in}
-C {lab_pin.sym} 1060 1800 0 1 {name=l297 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1800 0 0 {name=CC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l298 lab=rgate}
 C {lab_pin.sym} 1300 1830 0 0 {name=l299 lab=out}
@@ -418,7 +398,7 @@ T {input replica, same finger} 320 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1980 0 0 {name=MPRE W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 1 {name=l308 lab=in}
 C {lab_pin.sym} 500 1980 0 0 {name=l309 lab=pre}
-C {lab_pin.sym} 540 2010 0 1 {name=l310 lab=vrep}
+C {lab_pin.sym} 540 2010 0 1 {name=l310 lab=vpre}
 C {lab_pin.sym} 540 1980 0 1 {name=l311 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1980 0 0 {name=MPX W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1950 0 1 {name=l312 lab=out}
@@ -466,7 +446,7 @@ C {lab_pin.sym} 780 2190 0 0 {name=l341 lab=rp3}
 C {lab_pin.sym} 760 2160 0 0 {name=l342 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1040 2160 0 0 {name=RP3 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2130 0 0 {name=l343 lab=rp3}
-C {lab_pin.sym} 1040 2190 0 0 {name=l344 lab=in}
+C {lab_pin.sym} 1040 2190 0 0 {name=l344 lab=pin}
 C {lab_pin.sym} 1020 2160 0 0 {name=l345 lab=vss}
 C {capa.sym} 1300 2160 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1300 2130 0 0 {name=l346 lab=in}
@@ -478,3 +458,87 @@ C {lab_pin.sym} 1560 2190 0 0 {name=l349 lab=vss}
 C {capa.sym} 1820 2160 0 0 {name=Cw3 value=10f m=1}
 C {lab_pin.sym} 1820 2130 0 0 {name=l350 lab=fold}
 C {lab_pin.sym} 1820 2190 0 0 {name=l351 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=MNRS2 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l401 lab=rdrain}
+C {lab_pin.sym} -20 2340 0 0 {name=l402 lab=irst}
+C {lab_pin.sym} 20 2370 0 1 {name=l403 lab=vss}
+C {lab_pin.sym} 20 2340 0 1 {name=l404 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2340 0 0 {name=MNRP W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2310 0 1 {name=l405 lab=rpd}
+C {lab_pin.sym} 240 2340 0 0 {name=l406 lab=irst}
+C {lab_pin.sym} 280 2370 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 280 2340 0 1 {name=l408 lab=vss}
+T {irst/10 for the pull-up} 300 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2340 0 0 {name=MPRD W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2310 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 500 2340 0 0 {name=l410 lab=rpd}
+C {lab_pin.sym} 540 2370 0 1 {name=l411 lab=rpd}
+C {lab_pin.sym} 540 2340 0 1 {name=l412 lab=vdd}
+T {pull-up mirror, long for matching} 560 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2340 0 0 {name=MPRU W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2310 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} 760 2340 0 0 {name=l414 lab=rpd}
+C {lab_pin.sym} 800 2370 0 1 {name=l415 lab=rgate}
+C {lab_pin.sym} 800 2340 0 1 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2340 0 0 {name=MCG W=20 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2310 0 1 {name=l417 lab=rgate}
+C {lab_pin.sym} 1020 2340 0 0 {name=l418 lab=out}
+C {lab_pin.sym} 1060 2370 0 1 {name=l419 lab=rdrain}
+C {lab_pin.sym} 1060 2340 0 1 {name=l420 lab=vss}
+T {rdrain one low-density VGS below out, so the replica VSD stays fixed} 1080 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2520 0 0 {name=RVB0 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2490 0 0 {name=l421 lab=vbp}
+C {lab_pin.sym} 0 2550 0 0 {name=l422 lab=vb1}
+C {lab_pin.sym} -20 2520 0 0 {name=l423 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 260 2520 0 0 {name=RVB1 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 2490 0 0 {name=l424 lab=vb1}
+C {lab_pin.sym} 260 2550 0 0 {name=l425 lab=vb2}
+C {lab_pin.sym} 240 2520 0 0 {name=l426 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 520 2520 0 0 {name=RVB2 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2490 0 0 {name=l427 lab=vb2}
+C {lab_pin.sym} 520 2550 0 0 {name=l428 lab=vb3}
+C {lab_pin.sym} 500 2520 0 0 {name=l429 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 780 2520 0 0 {name=RVB3 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 2490 0 0 {name=l430 lab=vb3}
+C {lab_pin.sym} 780 2550 0 0 {name=l431 lab=vbpf}
+C {lab_pin.sym} 760 2520 0 0 {name=l432 lab=vdd}
+T {vbp filter, 12 MOhm, over an n-well on vdd so that its substrate capacitance follows vdd} 40 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2520 0 0 {name=CVB model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {lab_pin.sym} 1040 2490 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 1040 2550 0 0 {name=l434 lab=vbpf}
+T {20 pF to vdd, 660 Hz} 1080 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 2520 0 0 {name=RPRE W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 2490 0 0 {name=l480 lab=vpre}
+C {lab_pin.sym} 1560 2550 0 0 {name=l481 lab=vrep}
+C {lab_pin.sym} 1540 2520 0 0 {name=l482 lab=vss}
+T {100 kOhm, puts the precharge loop pole on in} 1600 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MSVN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l601 lab=vbp}
+C {lab_pin.sym} -20 2700 0 0 {name=l602 lab=rst}
+C {lab_pin.sym} 20 2730 0 1 {name=l603 lab=vbpf}
+C {lab_pin.sym} 20 2700 0 1 {name=l604 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2700 0 0 {name=MSVP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2670 0 1 {name=l605 lab=vbp}
+C {lab_pin.sym} 240 2700 0 0 {name=l606 lab=rstb}
+C {lab_pin.sym} 280 2730 0 1 {name=l607 lab=vbpf}
+C {lab_pin.sym} 280 2700 0 1 {name=l608 lab=vdd}
+T {vbp filter shorted during preset} 40 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2700 0 0 {name=MSI W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2670 0 1 {name=l609 lab=in}
+C {lab_pin.sym} 760 2700 0 0 {name=l610 lab=rst}
+C {lab_pin.sym} 800 2730 0 1 {name=l611 lab=pin}
+C {lab_pin.sym} 800 2700 0 1 {name=l612 lab=vss}
+T {opens the preset string at in, so its noise stays off in} 820 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2700 0 0 {name=MSID W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2670 0 1 {name=l613 lab=in}
+C {lab_pin.sym} 1280 2700 0 0 {name=l614 lab=rstb}
+C {lab_pin.sym} 1320 2730 0 1 {name=l615 lab=in}
+C {lab_pin.sym} 1320 2700 0 1 {name=l616 lab=vss}
+T {half-size dummy} 1340 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2880 0 0 {name=CVNC model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l650 lab=vnc}
+C {lab_pin.sym} 0 2910 0 0 {name=l651 lab=vss}
+T {quiets the cascode gates, 9 pF on vnc, 5.5 pF on vpc} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2880 0 0 {name=CVPC model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 260 2850 0 0 {name=l652 lab=vdd}
+C {lab_pin.sym} 260 2910 0 0 {name=l653 lab=vpc}

@@ -11,7 +11,7 @@ module cal_fsm_tb;
     logic rst_n;                       // unknown until power-up reset
     logic q;
     logic [BITS-1:0] code;
-    logic rep_rst, cmp_clk, csa_rst, csa_pre, cal_done;
+    logic rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done;
 
     int target;
     int cases = 0;
@@ -19,6 +19,8 @@ module cal_fsm_tb;
     int x_outputs = 0;
     int cycles;
     int integrate;
+    int free_cycles;                   // clock edges since rep_rst fell
+    int chopped;
 
     cal_fsm dut (.*);
 
@@ -29,10 +31,10 @@ module cal_fsm_tb;
     always_ff @(posedge cmp_clk) q <= (code > target);
 
     task automatic check_known(string when);
-        if ((^{code, rep_rst, cmp_clk, csa_rst, csa_pre, cal_done}) === 1'bx) begin
+        if ((^{code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done}) === 1'bx) begin
             x_outputs++;
-            $display("unknown output %s: code=%b rep_rst=%b cmp_clk=%b csa_rst=%b csa_pre=%b cal_done=%b",
-                     when, code, rep_rst, cmp_clk, csa_rst, csa_pre, cal_done);
+            $display("unknown output %s: code=%b rep_rst=%b chop=%b cmp_clk=%b csa_rst=%b csa_pre=%b cal_done=%b",
+                     when, code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done);
         end
     endtask
 
@@ -50,18 +52,29 @@ module cal_fsm_tb;
             rst_n = 1'b0;
             #(PERIOD * 1.3);
             check_known("in reset");
-            if (!csa_rst || !csa_pre || !rep_rst || cal_done || cmp_clk) fail("reset levels");
+            if (!csa_rst || !csa_pre || !rep_rst || chop || cal_done || cmp_clk) fail("reset levels");
             @(negedge clk) rst_n = 1'b1;
 
             // SEARCH
             cycles = 0;
             integrate = 0;
+            free_cycles = 0;
+            chopped = 0;
             while (!cal_done && cycles < 80) begin
                 @(posedge clk);
                 #1;
                 cycles++;
                 check_known("during the search");
                 if (!rep_rst) integrate++;
+                free_cycles = rep_rst ? 0 : free_cycles + 1;
+
+                // CHOP
+                // The window runs from the edge that releases rep_rst to the strobe,
+                // six edges later, and chop must cover its last three cycles.
+                if (chop !== (free_cycles >= 4)) fail($sformatf("chop %b at edge %0d of the window", chop, free_cycles));
+                if (cmp_clk !== (free_cycles == 7)) fail($sformatf("cmp_clk %b at edge %0d of the window", cmp_clk, free_cycles));
+                if (chop && !cmp_clk) chopped++;
+
                 if (cycles <= 1 && !csa_pre) fail("precharge released early");
                 if (cycles > 2 && csa_pre) fail("precharge held too long");
                 if (!cal_done && !csa_rst) fail("preset released before done");
@@ -71,9 +84,10 @@ module cal_fsm_tb;
             if (cycles > 64) fail($sformatf("%0d cycles", cycles));
             if (code != target) fail($sformatf("code %0d", code));
             if (integrate != BITS * (6 + 1)) fail($sformatf("%0d cycles with the integrator free", integrate));
+            if (chopped != BITS * 3) fail($sformatf("%0d chopped cycles before the strobes", chopped));
             repeat (3) @(posedge clk);
             #1;
-            if (code != target || !cal_done || csa_rst || cmp_clk || !rep_rst) fail("state after done");
+            if (code != target || !cal_done || csa_rst || cmp_clk || chop || !rep_rst) fail("state after done");
         end
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

@@ -13,8 +13,10 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
 | ib_csa | sourced into the csa | 1.94 uA |
 | irst | sourced into the csa | 97.8 nA |
 | iu | sourced into the dac | 49.1 nA |
-| vcm, va, vsp, vsn, vr, vth | string taps | 0.80, 0.66, 0.875, 0.725, 0.60, 1.05 V by design |
-| vdd, vss | supply | 8.0 uA from vdd, iref and the outputs included |
+| vcm | string tap behind a 2.4 kHz filter, gates only | 0.550 V |
+| va, vsp, vsn, vr, vth | string taps | 0.410, 0.625, 0.475, 0.470, 0.909 V |
+| rst | preset, active high, full swing | shorts the vcm filter |
+| vdd, vss | supply | |
 
 ## Circuit
 
@@ -24,21 +26,25 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
   The 50 nA units (W = 1, L = 4, 20 in the diode) give iu (1 unit) and irst (2 units).
 - Every output has a PMOS cascode. Its gate is 0.19 V below a unit diode, set by 1 uA in a
   200 um `res_high_po`.
+- The string runs from vth down through vsp, the vcm tap, vsn, vr and va to vss. Its lengths
+  are set for the 1.94 uA that the mirror delivers at tt, so that vs = vsp - vsn is 0.15 V and
+  vth - vr is 0.44 V there.
+- vcm leaves through the filter described in `bias-reference-filters.md`.
 
 ## Results
 
-Schematic, `build/work/g1/bias_check.sp`, with the csa and an NMOS diode as the dac load.
+Schematic, scratch operating point with the csa and an NMOS diode as the dac load, commit
+26b150c.
 
-| figure | tt | slow_cold | fast_cold | slow_hot |
+| figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| vsp - vsn, mV | 145.4 | 162.3 | 122.8 | 170.1 |
-| vth - vr, mV | 436.1 | 486.8 | 368.5 | 510.4 |
-| (va - vr)/(vth - vr) | 0.1333 | 0.1333 | 0.1334 | 0.1333 |
-| (vcm - vr)/(vth - vr) | 0.4444 | 0.4444 | 0.4445 | 0.4444 |
-| ib_csa, uA | 1.940 | 1.942 | 1.933 | 1.946 |
-| irst, nA | 97.8 | 97.7 | 97.5 | 98.1 |
-| iu, nA | 49.1 | 49.0 | 48.9 | 49.2 |
-| vcm from vdd at 260 kHz, dB | -34.0 | -30.6 | -36.0 | -31.4 |
+| vcm, V | 0.550 | 0.643 | 0.613 | 0.464 |
+| va, V | 0.410 | 0.480 | 0.457 | 0.346 |
+| vsp - vsn, mV | 149.9 | 175.4 | 167.3 | 126.6 |
+| vth - vr, mV | 439.7 | 514.6 | 490.7 | 371.4 |
+| (vsp - vsn)/(vth - vr) | 0.3409 | 0.3409 | 0.3409 | 0.3409 |
+| (vcm - vr)/(vth - vr) | 0.1818 | 0.1817 | 0.1818 | 0.1818 |
 
-Note that the absolute tap voltages follow the sheet resistance (vth - vr is 0.45 V only
-at nominal resistance). The ratios hold to 0.1%.
+Note that the absolute taps follow the sheet resistance, so vcm spans 0.46 to 0.64 V over the
+locked corners while the ratios hold to 0.02%. A unit that needs vcm within a narrower window
+would need a string current that follows the inverse of the sheet resistance.

@@ -21,3 +21,9 @@ known.
 The channel runs the logic through Verilator (`ngspice vlnggen`), which is compiled into the
 d_cosim library and runs in the ngspice process. The Icarus bench of the logic and its reset
 test are unchanged. Reruns of signoff's decks by hand need `set ngbehavior=hsa` to match.
+
+## Wrapper
+
+The wrapper has one input vector (clk, rst_n, q) and one output vector, code[5:0], rep_rst,
+chop, cmp_clk, csa_rst, csa_pre and cal_done from bit 11 down to bit 0, because vlnggen
+reorders the ports of a module that has more. `channel.sp` bridges the bits in the same order.

@@ -10,7 +10,7 @@ holds its value while clk is low.
 | port | direction | function |
 |---|---|---|
 | inp | in | replica output |
-| inn | in | vth (1.05 V at 1.8 V) |
+| inn | in | ref, the replica's buffered vth (0.91 V at 1.8 V) |
 | clk | in | high evaluates |
 | q | out | 1 when inp > inn at the last rising edge of clk |
 | vdd, vss | supply | |

@@ -20,3 +20,8 @@ The comparator itself is unchanged. The vth tap needs a decoupling capacitor of 
 alike. The offset is measured at the pins, which includes this shift. Strobing only
 once per calibration step, rather than every clock cycle, cuts the DC shift by the
 same factor.
+
+The comparator's inn is now the replica's ref, which the replica's level buffer drives from
+vth while out integrates and which holds on two MIM plates (4 pF together) during reset. The kickback lands
+on the buffer and the plates rather than on the poly tap, and vth carries only the buffer's
+select switch.

@@ -9,11 +9,11 @@ PMOS reset of about 1.1 GOhm.
 
 | port | direction | at tt, 1.8 V |
 |---|---|---|
-| in | detector node | baseline 0.44 V (0.42 to 0.49 V over corners) |
+| in | detector node | baseline 0.44 V (0.37 to 0.49 V over corners and crossings) |
 | out | X, to the shaper coupling capacitor | baseline equal to in, plus leakage times 1.1 GOhm |
 | ib | 2 uA sourced into the csa by `bias` | NMOS diode inside |
-| irst | 100 nA sourced into the csa by `bias` | NMOS diode inside |
-| rst | preset, active high, full swing | closes 12 MOhm across Cf |
+| irst | 100 nA sourced into the csa by `bias` | NMOS diode inside, ten 10 nA units |
+| rst | preset, active high, full swing | closes 12 MOhm across Cf and shorts the bias filters |
 | pre | precharge, active high, full swing | ties in and out to the input replica |
 | vdd, vss | supply | 51 uA from vdd, plus ib |
 
@@ -22,43 +22,52 @@ PMOS reset of about 1.1 GOhm.
 - Input device M1: W = 360 um, L = 0.5 um, 36 fingers, about 38 uA, gm 0.92 mS.
   Its drain is held by an LVT cascode (MCAS, gate on vnc) so that the fold node may follow vdd.
 - Source: 12 units of `pfet_01v8` W = 11.5 um, L = 2 um, 4 uA each, mirrored from ib.
-  The NMOS leg that sets their gate is cascoded (MNPC, gate on ib).
+  Their gates sit on vbpf, behind 12 MOhm and 20 pF to vdd (660 Hz).
 - Output branch: about 3.6 uA through the PMOS cascode MPC (W = 16, L = 1) and the NMOS
   cascode sink (MNC on four 1 uA units).
-- The mirror gates of the output sink and the source leg sit behind a 4 MOhm and 1.8 pF
-  filter (20 kHz). The filter is bypassed while `pre` is high, so the bias is settled before
-  precharge ends.
+- The mirror gates of the output sink and the source leg sit behind 4 MOhm and 7.3 pF
+  (5 kHz). The cascode gates carry their own MIM capacitors, 9 pF on vnc to vss and 5.5 pF on
+  vpc to vdd, and vnc is fed from the filtered vbpf.
+- Every filter resistor is shorted while `rst` is high, so the bias is settled when the
+  preset ends. The vbp filter uses a transmission gate because vbp sits at 0.42 to 0.80 V,
+  where a lone PMOS switch does not conduct.
 
 ## Reset, preset and precharge
 
-- Reset: 13 units of `pfet_01v8_lvt` W = 1, L = 1 in series from X to in, wells on X. Their
-  gate sits one VSG below X, set by 14 parallel units of the same device carrying irst/10
-  (10 nA), and is tied to X by a 53 fF MIM. Series and parallel units of one device keep the
-  resistance ratio fixed over corners.
-- Preset: an NMOS switch (W = 0.84) from X to a 12 MOhm `res_high_po` string into in, with a
-  half-size dummy on the switch side and a 0.25 pF MIM there so the channel charge splits
-  evenly.
+- Reset: 9 units of `pfet_01v8_lvt` W = 1, L = 1 in series from X to in, wells on X. The gate
+  rgate is tied to X by a 53 fF MIM and set by a replica of 14 parallel units of the same
+  device carrying irst/10, whose drains MCG holds one VGS below X (`csa-reset-tracking.md`).
+- Preset: an NMOS switch (W = 0.84) from X to a 12 MOhm `res_high_po` string, with a half-size
+  dummy and a 0.25 pF MIM on the string side. The string reaches in through a second switch
+  (MSI) with its own half-size dummy. With both open the string floats, so its thermal noise no
+  longer reaches in (`csa-bias-noise.md`).
 - Precharge: a diode-connected copy of the input device (W = 40, 4 fingers) on 3.6 uA. While
-  `pre` is high, both in and X are switched to it, so the amplifier closes on its own input and
-  in settles at its exact baseline.
+  `pre` is high, X is switched to it directly and in through 100 kOhm, so the amplifier closes
+  on its own input and in settles at its exact baseline (`csa-precharge-stability.md`).
 
 ## Results
 
-Schematic, `signoff sim` on `build/work/g1/dev.toml`.
+Schematic, commit 79292a8. `csa` (1 fC, 5 pF) and `stab` through a scratch configuration that
+holds the locked and crossing corners. X is loaded by Ca (0.40 pF) into Cb (0.63 pF), and the
+CSA is biased from `bias`.
 
-| figure | tt | slow_cold | fast_cold | slow_hot | limit |
+| figure | tt | slow_hot | slow_cold | fast_cold | limit |
 |---|---|---|---|---|---|
-| csa.decay_us (1 fC, 5 pF) | 95.6 | 137.1 | 77.6 | 109.1 | 45 to 180 |
-| X step per fC (1 fC, 5 pF), mV | 12.04 | 10.66 | 13.81 | 10.49 | |
-| csa_pm_deg, 2 pF / 10 pF | 74.2 / 84.1 | 73.2 / 83.8 | 73.6 / 83.6 | 75.7 / 84.8 | 60 |
-| csa_preset_pm_deg, 2 pF / 10 pF | 77.7 / 90.0 | 76.7 / 88.5 | 77.4 / 88.6 | 79.0 / 89.8 | 60 |
-| open-loop gain at 10 Hz, dB | 86.5 | 87.1 | 86.4 | 84.4 | 80 |
-| X from vdd at 260 kHz, dB | -29.0 | -26.4 | -29.2 | -26.7 | -26 (budget) |
-| X peak at 60 fC, V | 1.167 | 1.126 | 1.271 | 1.056 | |
-| return ramp after 60 fC, V/ms | 0.68 | 0.44 | 0.80 | 0.62 | |
+| csa.decay_us | 87.7 | 95.5 | 104.1 | 81.9 | 45 to 180 |
+| X step, mV/fC | 11.99 | 10.55 | 10.56 | 13.74 | |
+| csa_pm_deg, 2 pF / 10 pF | 77.2 / 86.6 | 77.1 / 86.6 | 76.4 / 86.4 | 77.7 / 86.8 | 60 |
+| csa_preset_pm_deg, 2 pF / 10 pF | 84.1 / 91.3 | 84.4 / 91.0 | 84.1 / 90.4 | 84.3 / 92.3 | 60 |
+| csa_precharge_pm_deg, 2 pF / 10 pF | 97.4 / 98.3 | 97.2 / 98.2 | 99.7 / 99.1 | 96.8 / 98.1 | 60 |
+| csa_gain_db | 85.7 | 84.0 | 86.1 | 85.5 | 80 |
+| X from vdd at 260 kHz, dB | -29.1 | -29.9 | -30.5 | -28.0 | -26 (budget) |
+| X peak at 60 fC, V above baseline | 0.724 | 0.636 | 0.636 | 0.830 | |
+| return ramp after 60 fC, V/ms | 0.56 | 0.54 | 0.46 | 0.60 | |
 
-The return ramp corresponds to a saturated reset current of about 55 pA at tt, not 24 pA.
-The series stack saturates at a higher current than a single long device of the same
-small-signal resistance.
+A scratch start-up run (10 pF, `pre` from 2.5 to 4 us, `rst` until 27 us, ideal control edges)
+gave in within 40 uV of vrep at the end of the precharge, an X step of 0.31 to 0.53 mV at
+the preset release and X within 7 uV of its 60 us value at 42 us, at tt, slow_hot, slow_cold
+and fast_cold.
 
-The start-up at 10 pF is covered in `csa-startup.md`. Noise was not simulated.
+The supply rejection comes from a scratch AC deck (`csa-supply-rejection.md`) and the ramp
+from a scratch 1.5 ms transient after 60 fC, measured between 100 and 300 us. Noise is in
+`csa-bias-noise.md`.

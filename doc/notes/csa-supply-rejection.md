@@ -27,3 +27,21 @@ With a 1 uA ideal reference, X from vdd at 260 kHz is -29.0 dB at tt, -26.4 dB a
 slow_cold, -29.2 dB at fast_cold and -26.7 dB at slow_hot (`build/work/g1/bias_check.sp`).
 With an ideal 2 uA in place of `bias` the CSA alone gives -47 dB at tt, so the bias lines
 remain the dominant path.
+
+## Filter resistor on the source gates
+
+When vbp got its 12 MOhm filter into 20 pF to vdd, X from vdd at 260 kHz rose to -7.9 dB at
+tt (scratch AC deck with `bias` and `csa`, 5 pF, shaper input load). The 13 mm poly resistor
+has a distributed capacitance to its body terminal, which was vss, so vbpf followed vdd only
+to 99.1% and the source units saw 0.9% of the ripple on their VSG. The resistor now sits over
+an n-well on vdd (body terminal on vdd), and vbpf follows vdd to 99.99%.
+
+| corner | X from vdd at 260 kHz, dB, commit c709eee | same, with the filters |
+|---|---|---|
+| tt | -29.0 | -29.1 |
+| slow_hot | -26.6 | -29.9 |
+| slow_cold | -26.3 | -30.5 |
+| fast_cold | -29.3 | -28.0 |
+
+Both columns are from the scratch AC deck, the second at commit 79292a8.
+

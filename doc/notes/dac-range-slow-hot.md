@@ -14,5 +14,7 @@ that far.
 
 ## Fix
 
-Not fixed. A wider DAC range, or a higher nominal unit current, is needed before mismatch
-is added at slow_hot.
+The DAC's base is now 13 units instead of 40, which widens the range from 2.55:1 to 5.65:1,
+and the unit current is a third of iu, so that itune is 0.625 uA at code 24 as the rebuilt
+shaper needs. With the merged gate-driven unit the replica testbench puts slow_hot near code 45
+(commit 1efb963, schematic). The channel itself has not been run at slow_hot with the new unit.
