@@ -114,7 +114,6 @@ Xsh_lp0i sh_lout0i sh_lib0i sh_vcm sh_vdd 0 sh_injloop
 Xsh_lp63i sh_lout63i sh_lib63i sh_vcm sh_vdd 0 sh_injloop
 
 * SHAPER STEP AT CODES 0 AND 63
-.option method=gear
 Ish_ib0 sh_ib0 0 {sh_ib0}
 Ish_ib63 sh_ib63 0 {sh_ib63}
 Vsh_x sh_x 0 pwl(0 0.4 10u 0.4 10.005u {0.4+sh_xstep})
