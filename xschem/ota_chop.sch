@@ -11,6 +11,10 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=rb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {ib diode, one sink finger with its own 110 kOhm} -40 50 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 240 0 0 0 {name=RB W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -200 0 0 {name=CRB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 -230 0 0 {name=lrb1 lab=rb}
+C {lab_pin.sym} 240 -170 0 0 {name=lrb2 lab=vss}
+T {about 100 fF on rb, without which Newton rings on rb while VDD ramps up} 280 -220 0 0 0.16 0.16 {}
 C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=rb}
 C {lab_pin.sym} 240 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l7 lab=vss}
