@@ -5,8 +5,7 @@
 module cal_fsm #(
     parameter int BITS = 6,
     parameter int START_CYCLES = 8,       // bias, DAC gate bus and vr buffer settle
-    parameter int INTEGRATE_CYCLES = 6,
-    parameter int PRECHARGE_CYCLES = 2
+    parameter int INTEGRATE_CYCLES = 6
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -29,17 +28,14 @@ module cal_fsm #(
 
     localparam int INDEX_WIDTH = $clog2(BITS);
     localparam int COUNT_WIDTH = $clog2(START_CYCLES > INTEGRATE_CYCLES ? START_CYCLES : INTEGRATE_CYCLES);
-    localparam int PRECHARGE_WIDTH = $clog2(PRECHARGE_CYCLES + 1);
     localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
     localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] INTEGRATE_LAST = COUNT_WIDTH'(INTEGRATE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] CHOP_START = COUNT_WIDTH'(INTEGRATE_CYCLES / 2 - 1);
-    localparam logic [PRECHARGE_WIDTH-1:0] PRECHARGE_LAST = PRECHARGE_WIDTH'(PRECHARGE_CYCLES);
 
     state_t state;
     logic [INDEX_WIDTH-1:0] bit_index;
     logic [COUNT_WIDTH-1:0] count;
-    logic [PRECHARGE_WIDTH-1:0] precharge;
 
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
@@ -52,6 +48,7 @@ module cal_fsm #(
             chop      <= 1'b0;
             cmp_clk   <= 1'b0;
             csa_rst   <= 1'b1;
+            csa_pre   <= 1'b1;
             cal_done  <= 1'b0;
         end else if (!cal_done) begin
             case (state)
@@ -76,6 +73,9 @@ module cal_fsm #(
                     end
                 end
 
+                // The CSA's filtered bias lines take about 20 us to charge, so the
+                // precharge holds its input until the last bit and the preset alone
+                // settles it over that bit.
                 // Chop falls with rep_rst, one cycle after the strobe, so that the
                 // charge of its switches never reaches out while the comparator decides.
                 COMPARE: begin
@@ -83,6 +83,7 @@ module cal_fsm #(
                     rep_rst <= 1'b1;
                     chop    <= 1'b0;
                     if (q) code[bit_index] <= 1'b0;
+                    if (bit_index == 1) csa_pre <= 1'b0;
                     if (bit_index == 0) begin
                         csa_rst  <= 1'b0;
                         cal_done <= 1'b1;
@@ -95,19 +96,6 @@ module cal_fsm #(
 
                 default: state <= START;
             endcase
-        end
-    end
-
-    // PRECHARGE
-    // Held through reset and the first cycles after it, so that a large detector's
-    // input node reaches its bias before the preset path takes over.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            precharge <= '0;
-            csa_pre   <= 1'b1;
-        end else if (precharge != PRECHARGE_LAST) begin
-            precharge <= precharge + 1'b1;
-            csa_pre   <= precharge + 1'b1 != PRECHARGE_LAST;
         end
     end
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=rb}
@@ -18,7 +18,7 @@ T {about 100 fF on rb, without which Newton rings on rb while VDD ramps up} 280 
 C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=rb}
 C {lab_pin.sym} 240 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MNL W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MNL W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l8 lab=pt}
 C {lab_pin.sym} 460 0 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 500 30 0 1 {name=l10 lab=rl}
@@ -28,39 +28,39 @@ C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=RL W=0.35 L=120 model=res_high_
 C {lab_pin.sym} 720 -30 0 1 {name=l12 lab=rl}
 C {lab_pin.sym} 720 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MPT W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MPT W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=pt}
 C {lab_pin.sym} 980 30 0 1 {name=l17 lab=pt}
 C {lab_pin.sym} 980 0 0 1 {name=l18 lab=vdd}
 T {tail diode, one tail finger} 920 50 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MT1_0 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MT1_0 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=pt}
 C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=s1}
 C {lab_pin.sym} 1220 0 0 1 {name=l22 lab=vdd}
-T {split tails, three fingers each, 145 um2 per finger for offset} 1160 50 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MT1_1 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {split tails, three fingers each, 36 um2 per finger so that pt settles in 0.4 us} 1160 50 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MT1_1 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l24 lab=pt}
 C {lab_pin.sym} 1460 30 0 1 {name=l25 lab=s1}
 C {lab_pin.sym} 1460 0 0 1 {name=l26 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=MT1_2 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=MT1_2 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=l28 lab=pt}
 C {lab_pin.sym} 1700 30 0 1 {name=l29 lab=s1}
 C {lab_pin.sym} 1700 0 0 1 {name=l30 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MT2_0 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MT2_0 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l32 lab=pt}
 C {lab_pin.sym} 20 290 0 1 {name=l33 lab=s2}
 C {lab_pin.sym} 20 260 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 260 0 0 {name=MT2_1 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 260 0 0 {name=MT2_1 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 230 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 260 0 0 {name=l36 lab=pt}
 C {lab_pin.sym} 260 290 0 1 {name=l37 lab=s2}
 C {lab_pin.sym} 260 260 0 1 {name=l38 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 260 0 0 {name=MT2_2 W=7.25 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 260 0 0 {name=MT2_2 W=3.625 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 230 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 460 260 0 0 {name=l40 lab=pt}
 C {lab_pin.sym} 500 290 0 1 {name=l41 lab=s2}
@@ -91,7 +91,7 @@ C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RD2 W=0.35 L=215 model=res_h
 C {lab_pin.sym} 1680 230 0 1 {name=l58 lab=sm}
 C {lab_pin.sym} 1680 290 0 1 {name=l59 lab=s2}
 C {lab_pin.sym} 1660 260 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPS W=0.9 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPS W=0.45 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l62 lab=pt}
 C {lab_pin.sym} 20 550 0 1 {name=l63 lab=sm}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 220 520 0 0 {name=l66 lab=rg}
 C {lab_pin.sym} 260 550 0 1 {name=l67 lab=rg}
 C {lab_pin.sym} 260 520 0 1 {name=l68 lab=sm}
 T {triode gate one VSG below sm} 200 570 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 520 0 0 {name=MPG W=1.2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 520 0 0 {name=MPG W=0.6 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 490 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 460 520 0 0 {name=l70 lab=pt}
 C {lab_pin.sym} 500 550 0 1 {name=l71 lab=ngd}
@@ -120,53 +120,53 @@ C {lab_pin.sym} 980 490 0 1 {name=l77 lab=rg}
 C {lab_pin.sym} 940 520 0 0 {name=l78 lab=ngd}
 C {lab_pin.sym} 980 550 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 980 520 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MS1_0 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MS1_0 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 1 {name=l81 lab=fa}
 C {lab_pin.sym} 1180 520 0 0 {name=l82 lab=ib}
 C {lab_pin.sym} 1220 550 0 1 {name=l83 lab=ra}
 C {lab_pin.sym} 1220 520 0 1 {name=l84 lab=vss}
-T {folding sinks, five fingers each, degenerated by 110 kOhm per finger for noise} 1160 570 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MS1_1 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {folding sinks, five fingers each, degenerated by 110 kOhm per finger for noise; 45 um2 per finger so that ib settles in 1 us} 1160 570 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MS1_1 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 490 0 1 {name=l85 lab=fa}
 C {lab_pin.sym} 1420 520 0 0 {name=l86 lab=ib}
 C {lab_pin.sym} 1460 550 0 1 {name=l87 lab=ra}
 C {lab_pin.sym} 1460 520 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MS1_2 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MS1_2 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l89 lab=fa}
 C {lab_pin.sym} 1660 520 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} 1700 550 0 1 {name=l91 lab=ra}
 C {lab_pin.sym} 1700 520 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MS1_3 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MS1_3 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l93 lab=fa}
 C {lab_pin.sym} -20 780 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 20 810 0 1 {name=l95 lab=ra}
 C {lab_pin.sym} 20 780 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 780 0 0 {name=MS1_4 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 780 0 0 {name=MS1_4 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 750 0 1 {name=l97 lab=fa}
 C {lab_pin.sym} 220 780 0 0 {name=l98 lab=ib}
 C {lab_pin.sym} 260 810 0 1 {name=l99 lab=ra}
 C {lab_pin.sym} 260 780 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 780 0 0 {name=MS2_0 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 780 0 0 {name=MS2_0 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 750 0 1 {name=l101 lab=fb}
 C {lab_pin.sym} 460 780 0 0 {name=l102 lab=ib}
 C {lab_pin.sym} 500 810 0 1 {name=l103 lab=rbb}
 C {lab_pin.sym} 500 780 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=MS2_1 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=MS2_1 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 750 0 1 {name=l105 lab=fb}
 C {lab_pin.sym} 700 780 0 0 {name=l106 lab=ib}
 C {lab_pin.sym} 740 810 0 1 {name=l107 lab=rbb}
 C {lab_pin.sym} 740 780 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MS2_2 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=MS2_2 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 1 {name=l109 lab=fb}
 C {lab_pin.sym} 940 780 0 0 {name=l110 lab=ib}
 C {lab_pin.sym} 980 810 0 1 {name=l111 lab=rbb}
 C {lab_pin.sym} 980 780 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MS2_3 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MS2_3 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l113 lab=fb}
 C {lab_pin.sym} 1180 780 0 0 {name=l114 lab=ib}
 C {lab_pin.sym} 1220 810 0 1 {name=l115 lab=rbb}
 C {lab_pin.sym} 1220 780 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=MS2_4 W=14 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=MS2_4 W=5.6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 1 {name=l117 lab=fb}
 C {lab_pin.sym} 1420 780 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 1460 810 0 1 {name=l119 lab=rbb}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 500 1270 0 1 {name=l155 lab=out}
 C {lab_pin.sym} 460 1300 0 0 {name=l156 lab=ncas}
 C {lab_pin.sym} 500 1330 0 1 {name=l157 lab=ncs_b}
 C {lab_pin.sym} 500 1300 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1300 0 0 {name=MPNC W=3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1300 0 0 {name=MPNC W=1.5 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 700 1300 0 0 {name=l160 lab=pt}
 C {lab_pin.sym} 740 1330 0 1 {name=l161 lab=ncas}

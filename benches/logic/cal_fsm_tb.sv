@@ -21,6 +21,7 @@ module cal_fsm_tb;
     int integrate;
     int free_cycles;                   // clock edges since rep_rst fell
     int chopped;
+    int strobes;
 
     cal_fsm dut (.*);
 
@@ -60,6 +61,7 @@ module cal_fsm_tb;
             integrate = 0;
             free_cycles = 0;
             chopped = 0;
+            strobes = 0;
             while (!cal_done && cycles < 80) begin
                 @(posedge clk);
                 #1;
@@ -75,8 +77,10 @@ module cal_fsm_tb;
                 if (cmp_clk !== (free_cycles == 7)) fail($sformatf("cmp_clk %b at edge %0d of the window", cmp_clk, free_cycles));
                 if (chop && !cmp_clk) chopped++;
 
-                if (cycles <= 1 && !csa_pre) fail("precharge released early");
-                if (cycles > 2 && csa_pre) fail("precharge held too long");
+                // PRECHARGE
+                // Held until the strobe of the next to last bit, released with it.
+                if (cmp_clk) strobes++;
+                if (csa_pre !== (strobes < BITS - 1 || (cmp_clk && strobes == BITS - 1))) fail($sformatf("csa_pre %b after %0d strobes", csa_pre, strobes));
                 if (!cal_done && !csa_rst) fail("preset released before done");
             end
             cases++;
