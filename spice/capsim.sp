@@ -12,6 +12,6 @@ XMLI bi ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd
 Xfol1 a y y bf1 vdd vss ota
 Xfol2 a y y bf2 vdd vss ota
 Xinj y a a bi vdd vss ota
-XCy y vss sky130_fd_pr__cap_mim_m3_1 W=92.0 L=92.0 MF=1 $ 2 C2 less the parasitics of y
+XCy y vss sky130_fd_pr__cap_mim_m3_1 W=95.4 L=95.4 MF=1 $ 2 C2 less the parasitics of y
 Cwy y vss 5f $ wire estimate
 .ends

@@ -10,6 +10,6 @@ XML8B b8b ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 * GM8, TWO OTAS
 X8a inp inn out b8a vdd vss ota
 X8b inp inn out b8b vdd vss ota
-XCout out vss sky130_fd_pr__cap_mim_m3_1 W=76.7 L=76.7 MF=1 $ 1.907 C_unit less the 0.5 pF load and the OTA parasitics
+XCout out vss sky130_fd_pr__cap_mim_m3_1 W=79.8 L=79.8 MF=1 $ 1.907 C_unit less the 0.5 pF load and the OTA parasitics
 Cwout out vss 5f $ wire estimate
 .ends

@@ -12,14 +12,14 @@ Cwib otaib vss 5f ; wire estimate
 Xota vsp vsn out otaib chop vdd vss ota_chop
 * Crep of 8.3 pF follows from the unit's gm at code 24 and tt and the 2.6% that the chop edge
 * costs (replica bench, commit b7cd51a, schematic). It is to be centred from a channel run at tt.
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1 ; eight plates for Crep
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
-XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1 m=1
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1 ; eight plates for Crep
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
 
 * LEVEL BUFFER
 * One follower sets out to vr during reset and drives ref from vth while out integrates, so its

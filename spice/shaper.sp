@@ -55,7 +55,7 @@ XMSA a rst va vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 * LADDER, R = 1/gm OF ONE OTA
 Xin a vcm v1 bin vdd vss ota
 Xterm vcm v1 v1 bterm vdd vss ota
-XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=34.5 L=34.5 MF=1 $ 0.404 C_unit with the node parasitics
+XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=35.8 L=35.8 MF=1 $ 0.404 C_unit with the node parasitics
 Cwv1 v1 vss 5f $ wire estimate
 
 * HALF OF OUT
@@ -72,6 +72,6 @@ Xgain v1 v2 out vcm ib vdd vss gain
 Xc2 v2 ib vdd vss capsim $ C2 = 1.298 C_unit, and its series 1/gm is the whole of RL
 XMLF2 bf2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xf2 half vcm v2 bf2 vdd vss ota
-XCv2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.9 L=20.9 MF=1 $ 0.9 pF does the same for the injector loop
+XCv2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 MF=1 $ 1 pF does the same for the injector loop
 Cwv2 v2 vss 5f $ wire estimate
 .ends

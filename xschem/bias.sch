@@ -236,26 +236,26 @@ C {lab_pin.sym} 20 1050 0 1 {name=l164 lab=irst_s}
 C {lab_pin.sym} -20 1080 0 0 {name=l165 lab=vbpc}
 C {lab_pin.sym} 20 1110 0 1 {name=l166 lab=irst}
 C {lab_pin.sym} 20 1080 0 1 {name=l167 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R0 W=1.41 L=636.14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R0 W=1.41 L=229.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1230 0 0 {name=l168 lab=vth}
 C {lab_pin.sym} 0 1290 0 0 {name=l169 lab=vsp}
 C {lab_pin.sym} -20 1260 0 0 {name=l170 lab=vss}
-T {285 mV at 1.94 uA} 40 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 1260 0 0 {name=R1 W=1.41 L=166.52 model=res_high_po spiceprefix=X mult=1}
+T {103 mV at 1.94 uA} 40 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1260 0 0 {name=R1 W=1.41 L=83.26 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1230 0 0 {name=l171 lab=vsp}
 C {lab_pin.sym} 260 1290 0 0 {name=l172 lab=vcm_tap}
 C {lab_pin.sym} 240 1260 0 0 {name=l173 lab=vss}
-T {75 mV at 1.94 uA} 300 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1260 0 0 {name=R2 W=1.41 L=166.52 model=res_high_po spiceprefix=X mult=1}
+T {37.5 mV at 1.94 uA} 300 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1260 0 0 {name=R2 W=1.41 L=83.26 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 1230 0 0 {name=l174 lab=vcm_tap}
 C {lab_pin.sym} 520 1290 0 0 {name=l175 lab=vsn}
 C {lab_pin.sym} 500 1260 0 0 {name=l176 lab=vss}
-T {75 mV at 1.94 uA} 560 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 1260 0 0 {name=R3 W=1.41 L=9.99 model=res_high_po spiceprefix=X mult=1}
+T {37.5 mV at 1.94 uA} 560 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1260 0 0 {name=R3 W=1.41 L=93.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1230 0 0 {name=l177 lab=vsn}
 C {lab_pin.sym} 780 1290 0 0 {name=l178 lab=vr}
 C {lab_pin.sym} 760 1260 0 0 {name=l179 lab=vss}
-T {5 mV at 1.94 uA} 820 1220 0 0 0.2 0.2 {}
+T {42 mV at 1.94 uA} 820 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1260 0 0 {name=R4 W=1.41 L=132.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1230 0 0 {name=l180 lab=vr}
 C {lab_pin.sym} 1040 1290 0 0 {name=l181 lab=va}
