@@ -5,6 +5,7 @@
 module cal_fsm #(
     parameter int BITS = 6,
     parameter int START_CYCLES = 8,       // bias, DAC gate bus and vr buffer settle
+    parameter int SETTLE_CYCLES = 2,      // integrator reset, level buffer slews into Crep
     parameter int INTEGRATE_CYCLES = 6
 ) (
     input  logic            clk,
@@ -30,6 +31,7 @@ module cal_fsm #(
     localparam int COUNT_WIDTH = $clog2(START_CYCLES > INTEGRATE_CYCLES ? START_CYCLES : INTEGRATE_CYCLES);
     localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
     localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] INTEGRATE_LAST = COUNT_WIDTH'(INTEGRATE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] CHOP_START = COUNT_WIDTH'(INTEGRATE_CYCLES / 2 - 1);
 
@@ -53,14 +55,22 @@ module cal_fsm #(
         end else if (!cal_done) begin
             case (state)
                 START: begin
-                    if (count == START_LAST) state <= SETTLE;
-                    count <= count + 1'b1;
+                    if (count == START_LAST) begin
+                        state <= SETTLE;
+                        count <= '0;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
                 end
 
                 SETTLE: begin
-                    state   <= INTEGRATE;
-                    count   <= '0;
-                    rep_rst <= 1'b0;
+                    if (count == SETTLE_LAST) begin
+                        state   <= INTEGRATE;
+                        count   <= '0;
+                        rep_rst <= 1'b0;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
                 end
 
                 INTEGRATE: begin
@@ -91,6 +101,7 @@ module cal_fsm #(
                         code[bit_index-1] <= 1'b1;
                         bit_index <= bit_index - 1'b1;
                         state     <= SETTLE;
+                        count     <= '0;
                     end
                 end
 

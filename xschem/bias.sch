@@ -258,11 +258,11 @@ C {lab_pin.sym} 760 1260 0 0 {name=l179 lab=vss}
 T {42 mV at 1.94 uA} 820 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1260 0 0 {name=R4 W=1.41 L=132.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1230 0 0 {name=l180 lab=vr}
-C {lab_pin.sym} 1040 1290 0 0 {name=l181 lab=va}
+C {lab_pin.sym} 1040 1290 0 0 {name=l181 lab=va_str}
 C {lab_pin.sym} 1020 1260 0 0 {name=l182 lab=vss}
 T {60 mV at 1.94 uA} 1080 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 1260 0 0 {name=R5 W=1.41 L=334.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 1230 0 0 {name=l183 lab=va}
+C {lab_pin.sym} 1300 1230 0 0 {name=l183 lab=va_str}
 C {lab_pin.sym} 1300 1290 0 0 {name=l184 lab=va_1}
 C {lab_pin.sym} 1280 1260 0 0 {name=l185 lab=vss}
 T {410 mV at 1.94 uA} 1340 1220 0 0 0.2 0.2 {}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 1820 1230 0 0 {name=l189 lab=va_2}
 C {lab_pin.sym} 1820 1290 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 1800 1260 0 0 {name=l191 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=RF0 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1590 0 0 {name=l501 lab=vcm_tap}
+C {lab_pin.sym} 0 1590 0 0 {name=l501 lab=vcm_d}
 C {lab_pin.sym} 0 1650 0 0 {name=l502 lab=vcm_1}
 C {lab_pin.sym} -20 1620 0 0 {name=l503 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 260 1620 0 0 {name=RF1 W=0.35 L=3240 model=res_high_po spiceprefix=X mult=1}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1040 1590 0 0 {name=l513 lab=vcm}
 C {lab_pin.sym} 1040 1650 0 0 {name=l514 lab=vss}
 T {5.5 pF, 2.4 kHz, settles within the preset} 1080 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1620 0 0 {name=MSF W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1590 0 1 {name=l515 lab=vcm_tap}
+C {lab_pin.sym} 1320 1590 0 1 {name=l515 lab=vcm_d}
 C {lab_pin.sym} 1280 1620 0 0 {name=l516 lab=rst}
 C {lab_pin.sym} 1320 1650 0 1 {name=l517 lab=vcm}
 C {lab_pin.sym} 1320 1620 0 1 {name=l518 lab=vss}
@@ -318,3 +318,53 @@ C {lab_pin.sym} 540 1830 0 1 {name=l711 lab=vcm}
 C {lab_pin.sym} 540 1800 0 1 {name=l712 lab=vss}
 T {half-size dummy} 560 1760 0 0 0.2 0.2 {}
 T {rstb for the dummy} 40 1760 0 0 0.2 0.2 {}
+T {A preset level, 1 uA on its own divider so that X and Cb never load the replica taps} 0 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MPA W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=lva1 lab=vdd}
+C {lab_pin.sym} -20 1900 0 0 {name=lva2 lab=vbp}
+C {lab_pin.sym} 20 1930 0 1 {name=lva3 lab=va_s}
+C {lab_pin.sym} 20 1900 0 1 {name=lva4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1900 0 0 {name=MPAC W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1870 0 1 {name=lva5 lab=va_s}
+C {lab_pin.sym} 240 1900 0 0 {name=lva6 lab=vbpc}
+C {lab_pin.sym} 280 1930 0 1 {name=lva7 lab=va}
+C {lab_pin.sym} 280 1900 0 1 {name=lva8 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 520 1900 0 0 {name=RA0 W=1.41 L=608.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1870 0 0 {name=lvr0a lab=va}
+C {lab_pin.sym} 520 1930 0 0 {name=lvr0b lab=va_d1}
+C {lab_pin.sym} 500 1900 0 0 {name=lvr0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 780 1900 0 0 {name=RA1 W=1.41 L=608.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1870 0 0 {name=lvr1a lab=va_d1}
+C {lab_pin.sym} 780 1930 0 0 {name=lvr1b lab=va_d2}
+C {lab_pin.sym} 760 1900 0 0 {name=lvr1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 1900 0 0 {name=RA2 W=1.41 L=608.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1870 0 0 {name=lvr2a lab=va_d2}
+C {lab_pin.sym} 1040 1930 0 0 {name=lvr2b lab=vss}
+C {lab_pin.sym} 1020 1900 0 0 {name=lvr2c lab=vss}
+T {vcm level, 1 uA on its own divider so that the shaper's kicks on vcm never reach the replica taps} 0 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2140 0 0 {name=MPV W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=lvv1 lab=vdd}
+C {lab_pin.sym} -20 2140 0 0 {name=lvv2 lab=vbp}
+C {lab_pin.sym} 20 2170 0 1 {name=lvv3 lab=vcm_s}
+C {lab_pin.sym} 20 2140 0 1 {name=lvv4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2140 0 0 {name=MPVC W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2110 0 1 {name=lvv5 lab=vcm_s}
+C {lab_pin.sym} 240 2140 0 0 {name=lvv6 lab=vbpc}
+C {lab_pin.sym} 280 2170 0 1 {name=lvv7 lab=vcm_d}
+C {lab_pin.sym} 280 2140 0 1 {name=lvv8 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 520 2140 0 0 {name=RV0 W=1.41 L=611.38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2110 0 0 {name=lvd0a lab=vcm_d}
+C {lab_pin.sym} 520 2170 0 0 {name=lvd0b lab=vcm_d1}
+C {lab_pin.sym} 500 2140 0 0 {name=lvd0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 780 2140 0 0 {name=RV1 W=1.41 L=611.38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 2110 0 0 {name=lvd1a lab=vcm_d1}
+C {lab_pin.sym} 780 2170 0 0 {name=lvd1b lab=vcm_d2}
+C {lab_pin.sym} 760 2140 0 0 {name=lvd1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 2140 0 0 {name=RV2 W=1.41 L=611.38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 2110 0 0 {name=lvd2a lab=vcm_d2}
+C {lab_pin.sym} 1040 2170 0 0 {name=lvd2b lab=vcm_d3}
+C {lab_pin.sym} 1020 2140 0 0 {name=lvd2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 2140 0 0 {name=RV3 W=1.41 L=611.38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 2110 0 0 {name=lvd3a lab=vcm_d3}
+C {lab_pin.sym} 1300 2170 0 0 {name=lvd3b lab=vss}
+C {lab_pin.sym} 1280 2140 0 0 {name=lvd3c lab=vss}
