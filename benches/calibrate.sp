@@ -12,7 +12,7 @@ cload out 0 0.5p
 .control
 set num_threads=1
 save v(vdd) v(cal_done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
-tran 20n 34u 0 100n
+tran 20n 40u 0 100n
 meas tran done_at when v(cal_done)=0.9 rise=1
 if done_at > 0
   let code = 0

@@ -13,8 +13,9 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
 | ib_csa | sourced into the csa | 1.94 uA |
 | irst | sourced into the csa | 97.8 nA |
 | iu | sourced into the dac | 49.1 nA |
-| vcm | string tap behind a 2.4 kHz filter, gates only | 0.550 V |
-| va, vsp, vsn, vr, vth | string taps | 0.410, 0.625, 0.475, 0.470, 0.909 V |
+| vcm | own divider behind a 2.4 kHz filter, gates only | 0.550 V |
+| va | own divider | 0.410 V |
+| vsp, vsn, vr, vth | string taps | 0.588, 0.513, 0.471, 0.692 V |
 | rst | preset, active high, full swing | shorts the vcm filter |
 | vdd, vss | supply | |
 
@@ -22,19 +23,25 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
 
 - The iref diode and three copies (`nfet_01v8` W = 2, L = 4) each have an LVT cascode with its
   gate on iref, so the copies and the diode run at the same drain voltage.
-- The 1 uA PMOS units (`pfet_01v8` W = 8, L = 2) give ib_csa (2 units) and the string (2 units).
+- The 1 uA PMOS units (`pfet_01v8` W = 8, L = 2) give ib_csa (2 units), the string (2 units),
+  and the va and vcm dividers (1 unit each).
   The 50 nA units (W = 1, L = 4, 20 in the diode) give iu (1 unit) and irst (2 units).
 - Every output has a PMOS cascode. Its gate is 0.19 V below a unit diode, set by 1 uA in a
   200 um `res_high_po`.
-- The string runs from vth down through vsp, the vcm tap, vsn, vr and va to vss. Its lengths
-  are set for the 1.94 uA that the mirror delivers at tt, so that vs = vsp - vsn is 0.15 V and
-  vth - vr is 0.44 V there.
+- The string runs from vth down through vsp, a middle tap, vsn, vr and a bottom tap to vss.
+  Its lengths are set for the 1.94 uA that the mirror delivers at tt, so that vs = vsp - vsn is
+  75 mV and vth - vr is 0.22 V there. It feeds the replica alone.
+- va and vcm each come from a divider of their own, with twice the string's resistance below
+  the matching tap at half its current, so that they follow the sheet resistance as the taps
+  do. The shaper's preset of A and the units' gates on vcm used to kick the string at
+  start-up and corrupt the first trials of the search.
 - vcm leaves through the filter described in `bias-reference-filters.md`.
 
 ## Results
 
 Schematic, scratch operating point with the csa and an NMOS diode as the dac load, commit
-26b150c.
+26b150c, before the string was halved and va and vcm got their own dividers. Those changes
+keep the ratios and halve vs and vth - vr; the table was not rerun on them.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|

@@ -85,12 +85,48 @@ An 8% change of Crep moved the code from 32 to 15, far more than the unit's gm l
   sets the calibrated gm, and lowers the replica's swing into the unit's linear range. It did
   not help the start-up error above.
 
-## Next steps
+## Fix of the start-up error
 
-- Give the shaper's A preset its own level (a buffer or a separate divider), so that neither
-  X nor Cb loads the replica's string, and charge the vcm filter from a separate tap.
-- Start the search only once the CSA bias is up, for example by deriving the end of START
-  from the bias lines or by a longer START within the 64-cycle limit, and give the integrator
-  reset two cycles or a stronger level buffer.
-- Then centre Crep at tt (the last consistent figures put code 24 at about C_unit x 0.956
-  with Crep near 8.1 pF), and run corners, mismatch and the 10 pF rows.
+- The shaper's A preset and vcm each get a divider of their own, fed by one more 1 uA copy of
+  the string's mirror, with the same `res_high_po` so that both still follow the sheet
+  resistance (A at 0.41 V, vcm at 0.55 V at tt). The vcm filter and its bypass now hang on
+  that divider. The replica's string (vth, vsp, vsn, vr) feeds only the replica.
+- The search holds the integrator in reset for two cycles before each window (SETTLE_CYCLES =
+  2), so that the level buffer has finished slewing. The search now takes 62 cycles.
+
+With these, on commit 6a3a835 (main bench at tt, schematic): code 23, peaking time 1.842 us
+at 10 fC (1.835 and 1.838 us at 1 and 60 fC), gain 3.15 mV/fC, power 274 uW, start-up
+34.6 us, and all three pulses in their windows at 5 pF and at 10 pF (1.878 us at 10 pF).
+Every window then starts within 2 mV of vr, and vth - vr stays at 0.221 V from the first
+window on.
+
+## Whole sign-off run on commit 6a3a835
+
+`.ci/run` on a clean clone of commit 6a3a835 (schematic, 17.6 min on a shared machine) ended
+SIGNOFF FAIL, so the merged channel does not replace the landed one yet. What it showed:
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| code | 23 | 32 | 39 | 1 |
+| peaking time, 10 fC, 5 pF | 1.842 us | 1.795 us | 1.876 us | 2.470 us |
+| gain, 10 fC | 3.15 mV/fC | 2.77 mV/fC | 2.75 mV/fC | 3.68 mV/fC |
+| pulses in window, 5 pF | 3 | 1 | 1 | 0 |
+| power | 274 uW | 272 uW | 307 uW | 203 uW |
+| CSA decay | 87.8 us | 103 us | 95.5 us | 81.9 us |
+
+- The ten mismatch samples at tt peak from 1.817 to 1.928 us (codes 19 to 25), against 1.43
+  to 3.43 us on the landed channel, and out rests within 18 mV of vcm in every sample (about
+  9 mV sigma), against 140 mV sigma.
+- At fast_cold the search ends at code 1 while the shaper alone needs about code 25: the
+  step bench gives 2.53 us at code 0 and 1.03 us at code 63 there. The replica's output
+  rose 0.354 V in its window at code 32, which is about 1.55 times what the unit's gm at that
+  code (9.6 uS in the ota bench) gives through Crep. The replica bench at fast_cold does not
+  show it (chop error -0.37%), and it still drives the old 0.15 V, so the cause lies in the
+  channel's replica path and is not found yet. Moving the replica's window above vsp (vr at
+  0.60 V at tt) did not change the fast_cold code.
+- The gain spans 2.75 to 3.68 mV/fC, a ratio of 1.34 against the window's 1.35, so it can
+  only be met once it is centred near 3.26 mV/fC at tt.
+- The inl, psrr, noise and model benches did not run: their calibration deck stopped at
+  34 us, before the 62-cycle search was done. It now runs to 40 us.
+- The unit misses xi (15.9 at fast_cold), gm ro (464 at slow_hot) and the 100 mV linearity
+  (1.46% at slow_hot). The step residue at slow_hot is 8.05%.

@@ -47,11 +47,15 @@ from the same diode through short devices, about 15 and 30 times irep.
 
 ## Crep
 
-Crep is eight `cap_mim_m3_1` plates of 22.55 um, 8.3 pF in all. It follows from
-gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.25 uS on the first bias mirror, 8.16 uS on the shaper's), vs = 0.15 V,
-N T = 3 us and vth - vr = 0.44 V, with the unit's 0.7% large-signal excess at vs = 0.15 V and
-the 2.6% that each chop edge costs (see the note on the chop edge). With the shaper's
-C_unit of 7.38 pF the ratio is 1.12. It is to be centred from a channel run at tt.
+The first cut used eight `cap_mim_m3_1` plates of 22.55 um (8.3 pF), from
+gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.2 uS), vs = 0.15 V,
+N T = 3 us and vth - vr = 0.44 V, less the 2.6% that each chop edge costs (see the note on the
+chop edge).
+
+Crep is now eight plates of 22.3 um, about 8.1 pF, centred from main bench runs at tt on the
+schematic (see the note on the channel's start-up and calibration). vs and vth - vr are both
+halved (75 mV and 0.22 V), which keeps their ratio and so the calibrated gm, and keeps the
+replica's output within 0.47 to 0.69 V.
 
 ## Level buffer
 
