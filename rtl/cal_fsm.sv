@@ -28,7 +28,10 @@ module cal_fsm #(
     } state_t;
 
     localparam int INDEX_WIDTH = $clog2(BITS);
-    localparam int COUNT_WIDTH = $clog2(START_CYCLES > INTEGRATE_CYCLES ? START_CYCLES : INTEGRATE_CYCLES);
+    localparam int LONGEST = START_CYCLES > INTEGRATE_CYCLES
+                           ? (START_CYCLES > SETTLE_CYCLES ? START_CYCLES : SETTLE_CYCLES)
+                           : (INTEGRATE_CYCLES > SETTLE_CYCLES ? INTEGRATE_CYCLES : SETTLE_CYCLES);
+    localparam int COUNT_WIDTH = $clog2(LONGEST);
     localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
     localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
