@@ -23,6 +23,7 @@ vrep rep_rst 0 {vdd}
 vchop chop 0 0
 vcmp cmp_clk 0 0
 vpre csa_pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
+vstart iu_start 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
 vrst csa_rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 12u {vdd} 12.002u 0)
 
 * DETECTOR
@@ -32,7 +33,7 @@ rdet in 0 100g
 iq in det_return dc 0 ac {iq_ac} pwl(0 0 {tpulse} 0 {tpulse+5n} {charge_fc*66.667n} {tpulse+15n} {charge_fc*66.667n} {tpulse+20n} 0)
 vq det_return 0 0
 
-xdut in out iref d0 d1 d2 d3 d4 d5 rep_rst chop cmp_clk csa_rst csa_pre q vdd 0 frontend
+xdut in out iref d0 d1 d2 d3 d4 d5 rep_rst chop cmp_clk csa_rst csa_pre iu_start q vdd 0 frontend
 
 * The comparator's latch has been set by the search; without this the operating point can sit
 * at its metastable balance, whose gain spoils .ac and .noise.

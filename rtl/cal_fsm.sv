@@ -5,6 +5,7 @@
 module cal_fsm #(
     parameter int BITS = 6,
     parameter int START_CYCLES = 8,       // bias, DAC gate bus and vr buffer settle
+    parameter int IU_START_CYCLES = 2,    // DAC reference pulled up, then left to its 50 nA
     parameter int SETTLE_CYCLES = 2,      // integrator reset, level buffer slews into Crep
     parameter int INTEGRATE_CYCLES = 6
 ) (
@@ -17,6 +18,7 @@ module cal_fsm #(
     output logic            cmp_clk,
     output logic            csa_rst,   // preset of the CSA and node A
     output logic            csa_pre,   // precharge of the CSA input
+    output logic            iu_start,  // pull-up of the DAC's reference node
     output logic            cal_done
 );
 
@@ -34,6 +36,7 @@ module cal_fsm #(
     localparam int COUNT_WIDTH = $clog2(LONGEST);
     localparam logic [INDEX_WIDTH-1:0] TOP_BIT = INDEX_WIDTH'(BITS - 1);
     localparam logic [COUNT_WIDTH-1:0] START_LAST = COUNT_WIDTH'(START_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] IU_START_LAST = COUNT_WIDTH'(IU_START_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] INTEGRATE_LAST = COUNT_WIDTH'(INTEGRATE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] CHOP_START = COUNT_WIDTH'(INTEGRATE_CYCLES / 2 - 1);
@@ -54,10 +57,14 @@ module cal_fsm #(
             cmp_clk   <= 1'b0;
             csa_rst   <= 1'b1;
             csa_pre   <= 1'b1;
+            iu_start  <= 1'b1;
             cal_done  <= 1'b0;
         end else if (!cal_done) begin
             case (state)
+                // The pull-up ends long before the first trial: while it holds iu,
+                // the DAC's units carry what the pulled node gives, not 50 nA each.
                 START: begin
+                    if (count == IU_START_LAST) iu_start <= 1'b0;
                     if (count == START_LAST) begin
                         state <= SETTLE;
                         count <= '0;

@@ -11,7 +11,7 @@ module cal_fsm_tb;
     logic rst_n;                       // unknown until power-up reset
     logic q;
     logic [BITS-1:0] code;
-    logic rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done;
+    logic rep_rst, chop, cmp_clk, csa_rst, csa_pre, iu_start, cal_done;
 
     int target;
     int cases = 0;
@@ -32,10 +32,10 @@ module cal_fsm_tb;
     always_ff @(posedge cmp_clk) q <= (code > target);
 
     task automatic check_known(string when);
-        if ((^{code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done}) === 1'bx) begin
+        if ((^{code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, iu_start, cal_done}) === 1'bx) begin
             x_outputs++;
-            $display("unknown output %s: code=%b rep_rst=%b chop=%b cmp_clk=%b csa_rst=%b csa_pre=%b cal_done=%b",
-                     when, code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, cal_done);
+            $display("unknown output %s: code=%b rep_rst=%b chop=%b cmp_clk=%b csa_rst=%b csa_pre=%b iu_start=%b cal_done=%b",
+                     when, code, rep_rst, chop, cmp_clk, csa_rst, csa_pre, iu_start, cal_done);
         end
     endtask
 
@@ -53,7 +53,7 @@ module cal_fsm_tb;
             rst_n = 1'b0;
             #(PERIOD * 1.3);
             check_known("in reset");
-            if (!csa_rst || !csa_pre || !rep_rst || chop || cal_done || cmp_clk) fail("reset levels");
+            if (!csa_rst || !csa_pre || !iu_start || !rep_rst || chop || cal_done || cmp_clk) fail("reset levels");
             @(negedge clk) rst_n = 1'b1;
 
             // SEARCH
@@ -82,6 +82,10 @@ module cal_fsm_tb;
                 if (cmp_clk) strobes++;
                 if (csa_pre !== (strobes < BITS - 1 || (cmp_clk && strobes == BITS - 1))) fail($sformatf("csa_pre %b after %0d strobes", csa_pre, strobes));
                 if (!cal_done && !csa_rst) fail("preset released before done");
+
+                // DAC REFERENCE PULL-UP
+                // Released two edges after reset, long before the first window opens.
+                if (iu_start !== (cycles < 2)) fail($sformatf("iu_start %b at edge %0d", iu_start, cycles));
             end
             cases++;
             if (!cal_done) fail("never done");
@@ -91,7 +95,7 @@ module cal_fsm_tb;
             if (chopped != BITS * 3) fail($sformatf("%0d chopped cycles before the strobes", chopped));
             repeat (3) @(posedge clk);
             #1;
-            if (code != target || !cal_done || csa_rst || cmp_clk || chop || !rep_rst) fail("state after done");
+            if (code != target || !cal_done || csa_rst || iu_start || cmp_clk || chop || !rep_rst) fail("state after done");
         end
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
