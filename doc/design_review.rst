@@ -104,8 +104,9 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        reference, so the first comparison of the search saw an integrator
        that had not run and kept bit 5 regardless.
      - blocks peaking_time
-     - A start switch on ``csa_pre`` pulls iu near its level, and the
-       search waits 8 cycles before its first trial (56 cycles in all).
+     - A start switch pulls iu near its level, and the search waits 8
+       cycles before its first trial. The switch has its own line,
+       ``iu_start``, held for two cycles after reset (see C3).
      - ``main`` (cal_code, tpeak_us), the logic bench
    * - C2. The first shaper came out 5.4% above its nominal gain, which
        left 3.48 mV/fC at tt and no room for the feedback capacitor's

@@ -6,6 +6,7 @@ module cal_fsm #(
     parameter int BITS = 6,
     parameter int START_CYCLES = 8,       // bias, DAC gate bus and vr buffer settle
     parameter int IU_START_CYCLES = 2,    // DAC reference pulled up, then left to its 50 nA
+    parameter int PRE_LAST_BIT = 3,       // precharge released with this bit's strobe
     parameter int SETTLE_CYCLES = 2,      // integrator reset, level buffer slews into Crep
     parameter int INTEGRATE_CYCLES = 6
 ) (
@@ -94,8 +95,9 @@ module cal_fsm #(
                 end
 
                 // The CSA's filtered bias lines take about 20 us to charge, so the
-                // precharge holds its input until the last bit and the preset alone
-                // settles it over that bit.
+                // precharge holds its input through the first trials. The preset alone
+                // then has the last three bits, about 13 us, to bring X to the reset's
+                // rest level before the channel is released.
                 // Chop falls with rep_rst, one cycle after the strobe, so that the
                 // charge of its switches never reaches out while the comparator decides.
                 COMPARE: begin
@@ -103,7 +105,7 @@ module cal_fsm #(
                     rep_rst <= 1'b1;
                     chop    <= 1'b0;
                     if (q) code[bit_index] <= 1'b0;
-                    if (bit_index == 1) csa_pre <= 1'b0;
+                    if (bit_index == INDEX_WIDTH'(PRE_LAST_BIT)) csa_pre <= 1'b0;
                     if (bit_index == 0) begin
                         csa_rst  <= 1'b0;
                         cal_done <= 1'b1;

@@ -78,9 +78,9 @@ module cal_fsm_tb;
                 if (chop && !cmp_clk) chopped++;
 
                 // PRECHARGE
-                // Held until the strobe of the next to last bit, released with it.
+                // Held until the strobe of bit 3, the third, released with it.
                 if (cmp_clk) strobes++;
-                if (csa_pre !== (strobes < BITS - 1 || (cmp_clk && strobes == BITS - 1))) fail($sformatf("csa_pre %b after %0d strobes", csa_pre, strobes));
+                if (csa_pre !== (strobes < 3 || (cmp_clk && strobes == 3))) fail($sformatf("csa_pre %b after %0d strobes", csa_pre, strobes));
                 if (!cal_done && !csa_rst) fail("preset released before done");
 
                 // DAC REFERENCE PULL-UP

@@ -14,7 +14,7 @@ strips, runs from 1.62 to 1.98 V over 0 to 85 C and gives about 3.3 mV/fC.
   electrons       |       Cb, gigaohm tracking-gate bias to va, preset
  iref --[bias]-- ib_csa irst iu vcm va vsp vsn vr vth
  clk rst_n --[cal_fsm]-- code[5:0] --[dac]-- itune --> every shaper OTA
-                  ^  rep_rst cmp_clk csa_rst csa_pre cal_done     irep --> replica
+                  ^  rep_rst chop cmp_clk csa_rst csa_pre iu_start cal_done     irep --> replica
                   +-- q --[comparator]<--[replica: one OTA integrating vs on Crep]
 ```
 

@@ -25,5 +25,5 @@ test are unchanged. Reruns of signoff's decks by hand need `set ngbehavior=hsa` 
 ## Wrapper
 
 The wrapper has one input vector (clk, rst_n, q) and one output vector, code[5:0], rep_rst,
-chop, cmp_clk, csa_rst, csa_pre and cal_done from bit 11 down to bit 0, because vlnggen
+chop, cmp_clk, csa_rst, csa_pre, iu_start and cal_done from bit 12 down to bit 0, because vlnggen
 reorders the ports of a module that has more. `channel.sp` bridges the bits in the same order.
