@@ -22,9 +22,11 @@ vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vrep rep_rst 0 {vdd}
 vchop chop 0 0
 vcmp cmp_clk 0 0
-vpre csa_pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
+* The precharge and preset open when the search would open them: the CSA's filtered
+* bias lines need about 20 us, and the preset about 13 us after the precharge.
+vpre csa_pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 21u {vdd} 21.002u 0)
 vstart iu_start 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
-vrst csa_rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 12u {vdd} 12.002u 0)
+vrst csa_rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 33u {vdd} 33.002u 0)
 
 * DETECTOR
 * 20 ns base, 5 ns edges, so the flat top of 15 ns carries the charge.

@@ -25,8 +25,9 @@ vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vpre pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
-vrst rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 12u {vdd} 12.002u 0)
+* Precharge and preset open when the search would open them, as in the fixed-code fixture.
+vpre pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 21u {vdd} 21.002u 0)
+vrst rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 30u {vdd} 30.002u 0)
 xbd0 d0 0 0 vdd vdd d0_b sky130_fd_sc_hd__buf_2
 xbd1 d1 0 0 vdd vdd d1_b sky130_fd_sc_hd__buf_2
 xbd2 d2 0 0 vdd vdd d2_b sky130_fd_sc_hd__buf_2
@@ -39,7 +40,7 @@ xdac d0_b d1_b d2_b d3_b d4_b d5_b iu itune vdd rst_b pre_b vdd 0 dac
 
 * STEP AT X
 * A 20 ns edge through 1 kOhm stands for the CSA's closed-loop output. The step comes
-* 28 us after the preset, when the output has settled.
+* 10 us after the preset, when the output has settled.
 vx x_source 0 pwl(0 {xbase} {tstep} {xbase} {tstep+20n} {xbase+xstep})
 rx x_source x 1k
 
