@@ -5,10 +5,9 @@ The design review of the plan gave the cases R1 to R9, m1 and m2, and a second
 reading of the plan gave S1 and S2. Each was shown with numbers for the plan. The C
 rows were found in the first channel runs. The N rows came from per-device noise runs,
 block-by-block mismatch runs and a reading of the first channel, and the V rows from a
-review of the revised plan. Their fixes are built block by block in the merge commit
-bdfea93, but the channel does not carry them yet, because the merged channel's transient
-stalls at power-up (see the note on the merged channel's run time), so the rows that they
-close stay open in ``signoff/pending``. The table keeps the failing case, how severe
+review of the revised plan. Their fixes were built block by block in the merge commit
+bdfea93. Rows C5 to C11 are the faults that the merged channel showed once it ran, and
+their fixes. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
 
@@ -129,6 +128,52 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        0.478 uS at slow_hot; a wider DAC range or a higher nominal current is
        needed.
      - ``main`` (cal_code) at every corner
+   * - C5. The merged channel's transient stalled while VDD ramped: the
+       source node of each unit's ib diode, over 110 kOhm, rang in Newton at a
+       few tens of mV of supply.
+     - blocks main_function
+     - A 7 x 7 um MIM on that node in ``ota`` and ``ota_chop``; 3.0 iterations
+       per time point over the ramp, against 11.6.
+     - ``main`` run time at every corner
+   * - C6. The CSA's filtered bias lines need about 20 us, and the precharge
+       opened at 4.75 us, so X railed and the CSA never came up.
+     - blocks main_function
+     - ``cal_fsm`` holds ``csa_pre`` through the first trials and opens it with
+       the strobe of bit 3, which leaves the preset about 13 us (see C11).
+     - logic bench, ``main`` startup_us
+   * - C7. About 30 pF of sink gates on each unit's ib line took 5.7 us to
+       settle after a code step, longer than a trial.
+     - blocks peaking_time
+     - Sinks, ib diode and tail reference from 14/20 to 5.6/8, tails and small
+       PMOS legs from L = 20 to L = 10: 0.9 us.
+     - ``main`` cal_code at every corner
+   * - C8. The A preset and the vcm filter loaded the replica's bias string,
+       which moved up to 35 mV while the CSA woke up, and the integrator reset
+       did not finish within one cycle.
+     - blocks peaking_time
+     - va and vcm each get a 1 uA divider of their own, the replica string is
+       halved (vs = 75 mV), and the search settles for two cycles (62 in all).
+     - ``main`` cal_code, ``replica``
+   * - C9. The DAC's start switch stayed on ``csa_pre`` after C6, so it held
+       iu up through most of the search; at fast_cold the units carried twice
+       their current and the search ended at code 1.
+     - blocks peaking_time at fast_cold
+     - A line of its own, ``iu_start``, high through reset and two cycles.
+     - logic bench, ``main`` cal_code at fast_cold
+   * - C10. The reset stack's inner nodes ride on X through the wells and the
+       gate, and spill about 4% of a small step into the input within 3 us;
+       1 fC read 1.8% below 10 fC at every corner, and no gain scale fitted the
+       window at every corner and charge.
+     - blocks main_function at the slow corners
+     - Five narrow units (W = 0.42) in the stack and a replica of the same
+       narrow device with three fingers; Cb to 21.75 um to centre the gain.
+     - ``main`` gain at 1, 10 and 60 fC at every corner, ``csa`` decay
+   * - C11. With the preset given 4 us after the precharge, X still climbed
+       at 0.17 mV/us when the first pulse came, and the 1 fC pulse read 2.6%
+       low.
+     - risks main_function
+     - The precharge opens with the strobe of bit 3.
+     - ``main`` gain_1fc_mv_fc, startup_us
    * - N1. The bulk-driven unit has a noise factor xi of 68 to 77 and
        0.18 uS per uA of supply, so the ten shaper units give 3714 of the
        4100 e- at slow_hot.

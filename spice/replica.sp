@@ -10,16 +10,17 @@ Cwib otaib vss 5f ; wire estimate
 
 * INTEGRATOR
 Xota vsp vsn out otaib chop vdd vss ota_chop
-* Crep of 8.3 pF follows from the unit's gm at code 24 and tt and the 2.6% that the chop edge
-* costs (replica bench, commit b7cd51a, schematic). It is to be centred from a channel run at tt.
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1 ; eight plates for Crep
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+* Crep, eight plates of 22.7 um (about 8.4 pF), is centred from main bench runs of the channel
+* at the four corners: it puts the 10 fC peak near 1.81 us at tt, and the 10 pF pulses at
+* fast_cold under 1.908 us.
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1 ; eight plates for Crep
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
+XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
 
 * LEVEL BUFFER
 * One follower sets out to vr during reset and drives ref from vth while out integrates, so its

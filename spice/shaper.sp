@@ -12,7 +12,7 @@ XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 
 * COUPLING
 XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.29 pF
-XCb a vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ k = 0.28 with the parasitics of A, for 3.248 mV/fC at tt
+XCb a vss sky130_fd_pr__cap_mim_m3_1 W=21.75 L=21.75 MF=1 $ k = 0.284 with the parasitics of A, for 3.25 mV/fC at tt with the narrow reset
 Cwa a vss 5f $ wire estimate
 
 * BIAS OF A

@@ -263,123 +263,103 @@ C {lab_pin.sym} 1280 1080 0 0 {name=l187 lab=irst}
 C {lab_pin.sym} 1320 1110 0 1 {name=l188 lab=vss}
 C {lab_pin.sym} 1320 1080 0 1 {name=l189 lab=vss}
 T {irst/5 into rdrain, irst/10 back through MCG} 1360 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1080 0 0 {name=MD0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1080 0 0 {name=MD0 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1050 0 1 {name=l190 lab=out}
 C {lab_pin.sym} 1540 1080 0 0 {name=l191 lab=rgate}
 C {lab_pin.sym} 1580 1110 0 1 {name=l192 lab=rdrain}
 C {lab_pin.sym} 1580 1080 0 1 {name=l193 lab=out}
-T {replica, 14 units, drains held low by MCG} 1620 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1080 0 0 {name=MD1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {replica, 14 units of three narrow fingers, drains held low by MCG; density sets the decay near 130 us} 1620 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1080 0 0 {name=MD1 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 1050 0 1 {name=l194 lab=out}
 C {lab_pin.sym} 1800 1080 0 0 {name=l195 lab=rgate}
 C {lab_pin.sym} 1840 1110 0 1 {name=l196 lab=rdrain}
 C {lab_pin.sym} 1840 1080 0 1 {name=l197 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1260 0 0 {name=MD2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1260 0 0 {name=MD2 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l198 lab=out}
 C {lab_pin.sym} -20 1260 0 0 {name=l199 lab=rgate}
 C {lab_pin.sym} 20 1290 0 1 {name=l200 lab=rdrain}
 C {lab_pin.sym} 20 1260 0 1 {name=l201 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1260 0 0 {name=MD3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1260 0 0 {name=MD3 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1230 0 1 {name=l202 lab=out}
 C {lab_pin.sym} 240 1260 0 0 {name=l203 lab=rgate}
 C {lab_pin.sym} 280 1290 0 1 {name=l204 lab=rdrain}
 C {lab_pin.sym} 280 1260 0 1 {name=l205 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1260 0 0 {name=MD4 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1260 0 0 {name=MD4 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1230 0 1 {name=l206 lab=out}
 C {lab_pin.sym} 500 1260 0 0 {name=l207 lab=rgate}
 C {lab_pin.sym} 540 1290 0 1 {name=l208 lab=rdrain}
 C {lab_pin.sym} 540 1260 0 1 {name=l209 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1260 0 0 {name=MD5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1260 0 0 {name=MD5 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1230 0 1 {name=l210 lab=out}
 C {lab_pin.sym} 760 1260 0 0 {name=l211 lab=rgate}
 C {lab_pin.sym} 800 1290 0 1 {name=l212 lab=rdrain}
 C {lab_pin.sym} 800 1260 0 1 {name=l213 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1260 0 0 {name=MD6 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1260 0 0 {name=MD6 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 1 {name=l214 lab=out}
 C {lab_pin.sym} 1020 1260 0 0 {name=l215 lab=rgate}
 C {lab_pin.sym} 1060 1290 0 1 {name=l216 lab=rdrain}
 C {lab_pin.sym} 1060 1260 0 1 {name=l217 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1260 0 0 {name=MD7 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1260 0 0 {name=MD7 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l218 lab=out}
 C {lab_pin.sym} 1280 1260 0 0 {name=l219 lab=rgate}
 C {lab_pin.sym} 1320 1290 0 1 {name=l220 lab=rdrain}
 C {lab_pin.sym} 1320 1260 0 1 {name=l221 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1260 0 0 {name=MD8 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1260 0 0 {name=MD8 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 1 {name=l222 lab=out}
 C {lab_pin.sym} 1540 1260 0 0 {name=l223 lab=rgate}
 C {lab_pin.sym} 1580 1290 0 1 {name=l224 lab=rdrain}
 C {lab_pin.sym} 1580 1260 0 1 {name=l225 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1260 0 0 {name=MD9 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1260 0 0 {name=MD9 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 1230 0 1 {name=l226 lab=out}
 C {lab_pin.sym} 1800 1260 0 0 {name=l227 lab=rgate}
 C {lab_pin.sym} 1840 1290 0 1 {name=l228 lab=rdrain}
 C {lab_pin.sym} 1840 1260 0 1 {name=l229 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MD10 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MD10 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l230 lab=out}
 C {lab_pin.sym} -20 1440 0 0 {name=l231 lab=rgate}
 C {lab_pin.sym} 20 1470 0 1 {name=l232 lab=rdrain}
 C {lab_pin.sym} 20 1440 0 1 {name=l233 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1440 0 0 {name=MD11 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1440 0 0 {name=MD11 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1410 0 1 {name=l234 lab=out}
 C {lab_pin.sym} 240 1440 0 0 {name=l235 lab=rgate}
 C {lab_pin.sym} 280 1470 0 1 {name=l236 lab=rdrain}
 C {lab_pin.sym} 280 1440 0 1 {name=l237 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1440 0 0 {name=MD12 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1440 0 0 {name=MD12 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1410 0 1 {name=l238 lab=out}
 C {lab_pin.sym} 500 1440 0 0 {name=l239 lab=rgate}
 C {lab_pin.sym} 540 1470 0 1 {name=l240 lab=rdrain}
 C {lab_pin.sym} 540 1440 0 1 {name=l241 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1440 0 0 {name=MD13 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1440 0 0 {name=MD13 W=0.42 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1410 0 1 {name=l242 lab=out}
 C {lab_pin.sym} 760 1440 0 0 {name=l243 lab=rgate}
 C {lab_pin.sym} 800 1470 0 1 {name=l244 lab=rdrain}
 C {lab_pin.sym} 800 1440 0 1 {name=l245 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1620 0 0 {name=MR0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1620 0 0 {name=MR0 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l246 lab=out}
 C {lab_pin.sym} -20 1620 0 0 {name=l247 lab=rgate}
 C {lab_pin.sym} 20 1650 0 1 {name=l248 lab=rs1}
 C {lab_pin.sym} 20 1620 0 1 {name=l249 lab=out}
-T {reset, 9 units in series, 1.1 GOhm, wells on out} 60 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1620 0 0 {name=MR1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {reset, 5 narrow units in series, about 1 GOhm, wells on out; narrow, so that little channel charge rides on out} 60 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1620 0 0 {name=MR1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1590 0 1 {name=l250 lab=rs1}
 C {lab_pin.sym} 240 1620 0 0 {name=l251 lab=rgate}
 C {lab_pin.sym} 280 1650 0 1 {name=l252 lab=rs2}
 C {lab_pin.sym} 280 1620 0 1 {name=l253 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1620 0 0 {name=MR2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1620 0 0 {name=MR2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1590 0 1 {name=l254 lab=rs2}
 C {lab_pin.sym} 500 1620 0 0 {name=l255 lab=rgate}
 C {lab_pin.sym} 540 1650 0 1 {name=l256 lab=rs3}
 C {lab_pin.sym} 540 1620 0 1 {name=l257 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1620 0 0 {name=MR3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1620 0 0 {name=MR3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1590 0 1 {name=l258 lab=rs3}
 C {lab_pin.sym} 760 1620 0 0 {name=l259 lab=rgate}
 C {lab_pin.sym} 800 1650 0 1 {name=l260 lab=rs4}
 C {lab_pin.sym} 800 1620 0 1 {name=l261 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1620 0 0 {name=MR4 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1620 0 0 {name=MR4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1590 0 1 {name=l262 lab=rs4}
 C {lab_pin.sym} 1020 1620 0 0 {name=l263 lab=rgate}
-C {lab_pin.sym} 1060 1650 0 1 {name=l264 lab=rs5}
+C {lab_pin.sym} 1060 1650 0 1 {name=l264 lab=in}
 C {lab_pin.sym} 1060 1620 0 1 {name=l265 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1620 0 0 {name=MR5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 1590 0 1 {name=l266 lab=rs5}
-C {lab_pin.sym} 1280 1620 0 0 {name=l267 lab=rgate}
-C {lab_pin.sym} 1320 1650 0 1 {name=l268 lab=rs6}
-C {lab_pin.sym} 1320 1620 0 1 {name=l269 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1620 0 0 {name=MR6 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1590 0 1 {name=l270 lab=rs6}
-C {lab_pin.sym} 1540 1620 0 0 {name=l271 lab=rgate}
-C {lab_pin.sym} 1580 1650 0 1 {name=l272 lab=rs7}
-C {lab_pin.sym} 1580 1620 0 1 {name=l273 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1620 0 0 {name=MR7 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1840 1590 0 1 {name=l274 lab=rs7}
-C {lab_pin.sym} 1800 1620 0 0 {name=l275 lab=rgate}
-C {lab_pin.sym} 1840 1650 0 1 {name=l276 lab=rs8}
-C {lab_pin.sym} 1840 1620 0 1 {name=l277 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MR8 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l278 lab=rs8}
-C {lab_pin.sym} -20 1800 0 0 {name=l279 lab=rgate}
-C {lab_pin.sym} 20 1830 0 1 {name=l280 lab=in}
-C {lab_pin.sym} 20 1800 0 1 {name=l281 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1800 0 0 {name=CC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l298 lab=rgate}
 C {lab_pin.sym} 1300 1830 0 0 {name=l299 lab=out}

@@ -52,10 +52,11 @@ Each attempt is a scratch deck of the main bench at tt unless stated otherwise (
    X is then flat from 38 to 45 us, start-up falls from 34.4 to 30.8 us, and the 1 fC
    deficit falls from 2.6% to 1.8% at tt and slow_hot. This change is kept (commit 56178c7).
 
-## Still to do
+## Fix
 
-The ratio must come down by at least 0.5%, and the gain then be centred, about 2.8% above
-its present value. Two ways are open: find and remove the fast early loss on X after a small
-step, or make the Cf plates larger with more of them in series. Four 12.6 um plates in series
-bring the Cf ratio from 1.307 to 1.290, but they add two more floating nodes. Until one of them
-is done, the merged channel cannot replace the landed one, whose gain holds at every corner.
+The fast early loss was the reset stack's own charge. The note on the charge of the reset
+stack gives the cause and the fix: five narrow units in place of nine wide ones. With it,
+1 fC reads within 1% of 10 fC at every corner, and the ratio of the highest pulse to the
+lowest falls to 1.327. Cb then went from 22 to 21.75 um, to centre the gain at 3.25 mV/fC at
+tt, and Crep from 22.3 to 22.7 um plates, so that every pulse at 10 pF peaks within the window; at 22.55 um the 1 fC pulse at fast_cold and 10 pF peaked at 1.912 us. The
+README's table gives the figures of the whole sign-off run.

@@ -3,7 +3,7 @@
 The CSA is a folded cascode with an `nfet_01v8_lvt` input device. Electrons on `in` make
 the output X (`out`) rise from a baseline at the input VGS by about 12 mV/fC. Feedback is
 Cf, two 164 fF MIM squares in series (81.9 fF at nominal), in parallel with a tracking-gate
-PMOS reset of about 1.1 GOhm.
+PMOS reset of about 1 GOhm.
 
 ## Ports
 
@@ -34,9 +34,11 @@ PMOS reset of about 1.1 GOhm.
 
 ## Reset, preset and precharge
 
-- Reset: 9 units of `pfet_01v8_lvt` W = 1, L = 1 in series from X to in, wells on X. The gate
-  rgate is tied to X by a 53 fF MIM and set by a replica of 14 parallel units of the same
-  device carrying irst/10, whose drains MCG holds one VGS below X (`csa-reset-tracking.md`).
+- Reset: 5 units of `pfet_01v8_lvt` W = 0.42, L = 1 in series from X to in, wells on X. The
+  gate rgate is tied to X by a 53 fF MIM and set by a replica of 14 parallel units of the same
+  device, three fingers each, carrying irst/10, whose drains MCG holds one VGS below X (see
+  the notes on the reset at fast and hot and on the charge of the reset stack). The stack was
+  first nine units of W = 1, whose inner charge took 4% of a small step within 3 us.
 - Preset: an NMOS switch (W = 0.84) from X to a 12 MOhm `res_high_po` string, with a half-size
   dummy and a 0.25 pF MIM on the string side. The string reaches in through a second switch
   (MSI) with its own half-size dummy. With both open the string floats, so its thermal noise no
