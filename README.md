@@ -65,9 +65,13 @@ prints each sample's code, gain and out's rest level against vcm.
 The blocks that answer these rows (a gate-driven unit OTA, the shaper rescaled around it, a
 chopped replica with a `chop` line from `cal_fsm`, the DAC at iu (13 + code), the CSA's reset
 bias that tracks at fast and hot, and filtered references) were built block by block and
-merged in commit bdfea93. That merged channel's transient stalls at power-up (22 Newton
-iterations per time point against 2.3), so the main bench did not finish, and the merge was
-reverted in the next commit. `doc/notes/channel-integration-runtime.md` gives the figures.
+merged in commit bdfea93, then reverted because the merged channel stalled at power-up.
+Commits up to 69e03fc on top of that merge fix the stall and three start-up faults that it
+hid. At tt that channel calibrates to code 23 and peaks at 1.842 us, its ten mismatch samples
+peak from 1.817 to 1.928 us, and out rests within 18 mV of vcm. It still calibrates to code 1
+at fast_cold and misses the gain window at the slow corners, so it has not replaced the
+landed channel. `doc/notes/channel-integration-runtime.md` and
+`doc/notes/channel-startup-and-calibration.md` give the figures and their runs.
 
 ![main bench at tt](doc/main_tt.png)
 

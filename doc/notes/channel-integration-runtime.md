@@ -1,4 +1,4 @@
-# Merged channel stalls at power-up
+# Merged channel stalled at power-up
 
 The blocks built for the quiet unit (gate-driven unit OTA, shaper rescaled around it,
 chopped replica with its `ota_chop` cell and level buffer, DAC at n0 = 13, CSA reset
@@ -28,10 +28,21 @@ rerun by hand with `set ngbehavior=hsa` and one thread) with `rusage`:
 
 ## Cause and fix
 
-The cause is not settled. The unit has several local loops in weak inversion (the
-midpoint-referenced triode gate, the tracking cascode bias, the degenerated sinks), each
-on a node with only junction capacitance, which during the supply ramp gives Newton a
-poorly conditioned system at every step. The next integration should first bring the
-unit alone to about 3 iterations per point over the ramp (small MIM on the internal
-bias nodes, or a start-up path that holds them while VDD is low), then rerun the main
-bench at tt before centring Crep.
+With VDD still a few tens of millivolts every device is off, and `rb` is held only by the
+110 kOhm `res_high_po` and the off diode's source junction. Newton then moves `rb` by a
+millivolt or two from one iteration to the next and rejects most steps, so the time step
+falls to about 20 ps. We tried the unit alone over the ramp with one change at a time:
+
+| unit alone, 0 to 1.8 V in 2 us | first 20 ns | first 5 us |
+|---|---|---|
+| as merged | 11.6 per point | 6.1 per point |
+| `rl` degeneration shorted | 11.5 | 6.2 |
+| `rb` degeneration shorted | 3.0 | 2.7 |
+| 100 fF on `rb` | 3.0 | 2.7 |
+| 1 pF on `rb` | 3.0 | 2.7 |
+
+A 7 x 7 um MIM (about 100 fF) from `rb` to `vss` is now part of `ota` and `ota_chop`. Its
+pole with the 110 kOhm is near 14 MHz, far above the shaper's band, so the mirror's
+degeneration is unchanged where the noise is counted. The first 40 ns of the channel now
+take 3.1 iterations per point, and the whole main bench at tt ran in 3 min 8 s on one
+thread (hand rerun of the deck that signoff wrote, schematic).
