@@ -26,7 +26,7 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 44f7da4
+`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit d07a511
 (verdict SIGNOFF OPEN). Where a row is judged at several corners, the worst value and its
 corner are given, with the spread. ENC is an estimate from `.noise` with the DAC held at its
 calibrated code and the clock stopped, since ngspice has no periodic noise analysis.
