@@ -99,7 +99,7 @@ with its flow scripts, and the sky130A PDK under `PDK_ROOT`. Debian's `python3-p
 
 Measured times on this machine (8 cores): the main bench takes 1 min 40 s on one thread at
 tt, and the whole of `.ci/run` on a clean clone of commit 44f7da4 took 15.4 min with the
-machine to itself (earlier runs on a shared machine took 22 to 24 min).
+machine to itself. On commit d07a511 it took 17.4 min, with other simulations running beside it.
 
 ## Documents
 
