@@ -66,12 +66,25 @@ The blocks that answer these rows (a gate-driven unit OTA, the shaper rescaled a
 chopped replica with a `chop` line from `cal_fsm`, the DAC at iu (13 + code), the CSA's reset
 bias that tracks at fast and hot, and filtered references) were built block by block and
 merged in commit bdfea93, then reverted because the merged channel stalled at power-up.
-Commits up to 69e03fc on top of that merge fix the stall and three start-up faults that it
-hid. At tt that channel calibrates to code 23 and peaks at 1.842 us, its ten mismatch samples
-peak from 1.817 to 1.928 us, and out rests within 18 mV of vcm. It still calibrates to code 1
-at fast_cold and misses the gain window at the slow corners, so it has not replaced the
-landed channel. `doc/notes/channel-integration-runtime.md` and
-`doc/notes/channel-startup-and-calibration.md` give the figures and their runs.
+The commits up to 4d37acd, on top of that merge, fix the stall and five start-up faults.
+The last of these was the DAC's start switch, which was still driven by the held precharge,
+so at fast_cold the search ended at code 1.
+
+That channel, run with `signoff sim` and in scratch copies of the main bench on the schematic,
+at 5 pF:
+- The search ends at codes 12 to 41, and the 10 fC pulse peaks from 1.797 to 1.857 us over
+  the four corners.
+- INL is 0.20% and the model agrees within 0.11% at tt.
+- ENC is 915 e- at tt and 1081 e- at slow_hot.
+- Its gain still misses the window at the slow corners, so it has not replaced the landed
+  channel. The highest pulse (60 fC at fast_cold) and the lowest (1 fC at slow_hot) differ
+  by 1.360 times, against the window's 1.353.
+
+Where the figures come from:
+- `doc/notes/channel-integration-runtime.md` and `doc/notes/channel-startup-and-calibration.md`
+  for the stall and the start-up faults
+- `doc/notes/channel-dac-start-line.md` for the DAC's start switch
+- `doc/notes/channel-gain-spread.md` for the gain window
 
 ![main bench at tt](doc/main_tt.png)
 

@@ -130,3 +130,15 @@ SIGNOFF FAIL, so the merged channel does not replace the landed one yet. What it
   34 us, before the 62-cycle search was done. It now runs to 40 us.
 - The unit misses xi (15.9 at fast_cold), gm ro (464 at slow_hot) and the 100 mV linearity
   (1.46% at slow_hot). The step residue at slow_hot is 8.05%.
+
+## Later runs
+
+- The fast_cold code of 1 came from the DAC's start switch, which `csa_pre` still drove
+  through the search. The note on the DAC's start line gives the cause and the fix. With
+  the fix, the search ends at code 12 there and the 10 fC pulse peaks at 1.857 us.
+- With the precharge held longer, the fixed-code fixture and the model's shaper deck opened
+  the precharge at 4 us, so their CSA stayed railed: "no positive pulse at the output".
+  They now open it at 21 us and the preset at 33 and 30 us, as the search does. At tt the
+  inl bench then gives 0.20% and the noise bench 915 e- (`signoff sim`, schematic,
+  commit 4d37acd).
+- The gain at the slow corners is covered in the note on the gain spread.
