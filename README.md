@@ -25,10 +25,12 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/cocara.toml` on commit a289c46 (verdict SIGNOFF FAIL, because the
-pending list still named three rows that are now met; the list is brought up to date in the
-next commit). Where a row is judged at several corners, the worst value and its corner are
+Every figure below comes from the schematic (no block is drawn yet), from the whole
+`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit b124475 with
+an empty HOME. Its verdict was SIGNOFF OPEN: 65 tests passed, the lock compared equal, the
+three planted faults failed their rows, and every row that failed stands in `signoff/pending`.
+The whole `.ci/run` took 23.0 min with the machine to itself. The same figures came from a
+signoff run on commit a289c46, whose design is the same. Where a row is judged at several corners, the worst value and its corner are
 given, with the spread. ENC is an estimate from `.noise` with the DAC held at its calibrated
 code and the clock stopped, since ngspice has no periodic noise analysis.
 
