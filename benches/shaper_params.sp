@@ -28,6 +28,8 @@ vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 * Precharge and preset open when the search would open them, as in the fixed-code fixture.
 vpre pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 21u {vdd} 21.002u 0)
 vrst rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 30u {vdd} 30.002u 0)
+* The DAC's reference pull-up has its own line, released early as the search releases it.
+vstart start 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
 xbd0 d0 0 0 vdd vdd d0_b sky130_fd_sc_hd__buf_2
 xbd1 d1 0 0 vdd vdd d1_b sky130_fd_sc_hd__buf_2
 xbd2 d2 0 0 vdd vdd d2_b sky130_fd_sc_hd__buf_2
@@ -36,7 +38,8 @@ xbd4 d4 0 0 vdd vdd d4_b sky130_fd_sc_hd__buf_2
 xbd5 d5 0 0 vdd vdd d5_b sky130_fd_sc_hd__buf_2
 xbpre pre 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
 xbrst rst 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
-xdac d0_b d1_b d2_b d3_b d4_b d5_b iu itune vdd rst_b pre_b vdd 0 dac
+xbstart start 0 0 vdd vdd start_b sky130_fd_sc_hd__buf_2
+xdac d0_b d1_b d2_b d3_b d4_b d5_b iu itune vdd rst_b start_b vdd 0 dac
 
 * STEP AT X
 * A 20 ns edge through 1 kOhm stands for the CSA's closed-loop output. The step comes

@@ -11,7 +11,7 @@ Cwib otaib vss 5f ; wire estimate
 * INTEGRATOR
 Xota vsp vsn out otaib chop vdd vss ota_chop
 * Crep, eight plates of 22.7 um (about 8.4 pF), is centred from main bench runs of the channel
-* at the four corners: it puts the 10 fC peak near 1.81 us at tt, and the 10 pF pulses at
+* at the four corners: it puts the 10 fC peak near 1.78 us at tt, and the 10 pF pulses at
 * fast_cold under 1.908 us.
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1 ; eight plates for Crep
 XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7 MF=1 m=1
