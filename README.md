@@ -26,11 +26,12 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit b124475 with
+`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 5b9a6cb with
 an empty HOME. Its verdict was SIGNOFF OPEN: 65 tests passed, the lock compared equal, the
 three planted faults failed their rows, and every row that failed stands in `signoff/pending`.
-The whole `.ci/run` took 23.0 min with the machine to itself. The same figures came from a
-signoff run on commit a289c46, whose design is the same. Where a row is judged at several corners, the worst value and its corner are
+The whole `.ci/run` took 23.1 min with the machine to itself. Every other figure was the same in
+the CI run of commit b124475 and in a signoff run of commit a289c46. In those runs the model
+figure was 0.09 to 0.17%, before its shaper deck got its own DAC start line. Where a row is judged at several corners, the worst value and its corner are
 given, with the spread. ENC is an estimate from `.noise` with the DAC held at its calibrated
 code and the clock stopped, since ngspice has no periodic noise analysis.
 
@@ -56,7 +57,7 @@ code and the clock stopped, since ngspice has no periodic noise analysis.
 | CSA decay constant | 162 us, slow_cold | 125 to 162 us | 45 to 180 us | met |
 | output section phase margin | 77.8 deg, fast_cold | 77.8 to 81.6 deg | 60 deg | met |
 | shaper ringing, codes 0 and 63 | 0% | | 1% | met |
-| model against transistors, 10 fC peak | 0.17%, slow_hot | 0.09 to 0.17% | 5% | met |
+| model against transistors, 10 fC peak | 0.26%, fast_cold | 0.10 to 0.26% | 5% | met |
 | unit OTA offset, 20 instances | 2.41 mV sigma | | 3 mV | met |
 | unit OTA gm per supply current | 0.877 uS/uA, slow_hot | 0.877 to 1.002 uS/uA | 0.8 | met |
 | unit OTA noise factor | 15.9, fast_cold | 14.3 to 15.9 | 15 | pending |
