@@ -68,3 +68,11 @@ model: build/model/cocara_channel.vvp
 build/model/cocara_channel.vvp: model/cocara_channel.sv model/cocara_channel_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ -s cocara_channel_tb $^
+
+# CROSSING CORNERS
+# A scratch configuration of the crossing corners; its runs are recorded in doc/crossings.md.
+CROSSING_BENCHES ?= csa stab ota replica step main
+.PHONY: crossings
+crossings: netlist rtl
+	$(PYTHON_TEST) tools/crossings.py --out build/crossings.toml
+	signoff sim build/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
