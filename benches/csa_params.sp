@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Rref iref 0 1G
 Cref iref 0 1p
-Xbias iref ibcsa irst iu vcm va vsp vsn vr vth 0 vdd 0 bias
+* itune is tied high, since no shaper leg is here and the CSA takes no level from vcm
+Xbias iref ibcsa irst iu vcm va vsp vsn vr vth 0 vdd vdd 0 bias
 XMdac iu iu 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CSA WITH DETECTOR AND SHAPER INPUT LOAD

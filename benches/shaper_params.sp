@@ -12,7 +12,7 @@ rref iref 0 1g
 cref iref 0 1p
 
 * BIAS, WITH THE CSA LOADING IT AS IN THE CHANNEL
-xbias iref ib_csa irst iu vcm va vsp vsn vr vth rst_b vdd 0 bias
+xbias iref ib_csa irst iu vcm va vsp vsn vr vth rst_b itune vdd 0 bias
 xcsa det x_csa ib_csa irst rst_b pre_b vdd 0 csa
 cdet det 0 {cdet}
 rdet det 0 100g

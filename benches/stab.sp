@@ -15,7 +15,7 @@ Loop stability: CSA with the preset and the precharge open and closed, output se
 Iiref_a vdd csa_airef 1u
 Rref_a csa_airef vss 1G
 Cref_a csa_airef vss 1p
-Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vss bias
+Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vdd vss bias
 XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa
 Ca test csa_ain 1
@@ -26,7 +26,7 @@ Ra_a csa_anode csa_ava 1G
 Iiref_b vdd csa_biref 1u
 Rref_b csa_biref vss 1G
 Cref_b csa_biref vss 1p
-Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn csa_bvr csa_bvth rst vdd vss bias
+Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn csa_bvr csa_bvth rst vdd vdd vss bias
 XMdac_b csa_biu csa_biu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xb csa_bin csa_bout csa_bib csa_birst rst pre vdd vss csa
 Cb test csa_bout 1

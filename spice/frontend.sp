@@ -18,7 +18,7 @@ xbstart iu_start vss vss vdd vdd iu_start_b sky130_fd_sc_hd__buf_2
 xbq q_a vss vss vdd vdd q sky130_fd_sc_hd__buf_2
 
 * SIGNAL PATH
-xbias iref ib_csa irst iu vcm va vsp vsn vr vth csa_rst_b vdd vss bias
+xbias iref ib_csa irst iu vcm va vsp vsn vr vth csa_rst_b itune vdd vss bias
 xcsa in x ib_csa irst csa_rst_b csa_pre_b vdd vss csa
 xshaper x out va vcm itune csa_rst_b vdd vss shaper
 

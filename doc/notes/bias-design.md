@@ -13,10 +13,11 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
 | ib_csa | sourced into the csa | 1.94 uA |
 | irst | sourced into the csa | 97.8 nA |
 | iu | sourced into the dac | 49.1 nA |
-| vcm | own divider behind a 2.4 kHz filter, gates only | 0.550 V |
-| va | own divider | 0.410 V |
-| vsp, vsn, vr, vth | string taps | 0.588, 0.513, 0.471, 0.692 V |
-| rst | preset, active high, full swing | shorts the vcm filter |
+| vcm | fold-stack replica behind a pseudo-resistor filter, gates only | 0.617 V at code 25 |
+| va | same replica, through a follower | 0.470 V at code 25 |
+| vsp, vsn, vr, vth | string taps, hung from a second replica on a fixed current | 0.634, 0.556, 0.512, 0.738 V |
+| rst | preset, active high, full swing | shorts the vcm and va filters |
+| itune | gate line of the shaper's ib diode | two legs of the replica |
 | vdd, vss | supply | |
 
 ## Circuit
@@ -35,7 +36,8 @@ meant to be used. Nothing in the block is self-biased, so it needs no start-up c
   the matching tap at half its current, so that they follow the sheet resistance as the taps
   do. The shaper's preset of A and the units' gates on vcm used to kick the string at
   start-up and corrupt the first trials of the search.
-- vcm leaves through the filter described in `bias-reference-filters.md`.
+- vcm and va now come from the fold-stack replica (see the note on it), which
+  replaces the two dividers and the string's old feed. The Results below are from before it.
 
 ## Results
 
