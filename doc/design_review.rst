@@ -7,7 +7,8 @@ rows were found in the first channel runs. The N rows came from per-device noise
 block-by-block mismatch runs and a reading of the first channel, and the V rows from a
 review of the revised plan. Their fixes were built block by block in the merge commit
 bdfea93. Rows C5 to C11 are the faults that the merged channel showed once it ran, and
-their fixes. The table keeps the failing case, how severe
+their fixes. The M rows came from a review of the merged channel, with per-device noise runs
+and an ideal model of its ladder. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
 
@@ -258,3 +259,54 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
      - minor, risks gain at slow_hot
      - k gm_in/gm_term = 0.387, tt at 3.248 mV/fC after losses.
      - ``main`` gain at every corner
+   * - M1. vcm reaches out at unity gain below the shaper's band, and its
+       2.4 kHz filter passes the reference mirror's 1/f: 551 of 1041 e- at
+       slow_hot, out against ground.
+     - blocks enc
+     - vcm and va from a replica of the unit's fold stack on the calibrated
+       leg current, each behind a PMOS pseudo-resistor into MIM that a switch
+       shorts while the preset is asserted. The reference mirror was not
+       enlarged, since the group is within its 50 e- without it.
+     - ``noise`` group summary at slow_hot (44.7 e-); ``main`` start-up at
+       every corner
+   * - M2. Inside the units the folding sinks, their resistors, the tails and
+       the triode's gate bias give most of the shaper's noise; the pair gives
+       1.3% of the channel's ENC^2.
+     - blocks enc
+     - Not built. A first build of a quieter unit (2.3 times the sinks' drop,
+       a filtered triode gate line) reached xi 8.7 to 10.0 but left no vcm
+       window at the slow corners at the shaper's current; see the note on
+       the first build of the quiet shaper.
+     - ``ota`` bench (xi), ``noise`` group summary; ``enc`` in
+       ``signoff/pending``
+   * - M3. The half node and its loop capacitors give the ladder a Q of 0.7
+       pair, and pulses 1.33 to 1.37 peaking times wide at half height
+       against 1.70 for a CR-RC2; no unit is named gm9.
+     - blocks the CR-RC2 shape, enc
+     - Not built. The first build (half units for f1 and f2, no half node,
+       gm9 as the capsim's injector) gave 1.66 to 1.74 at tt, and its gm9
+       loop needed about 0.4 pF on V2 for 65 degrees at its scale.
+     - step bench width and stab gm9 loop when built; ``shaper-cr-rc2`` in
+       ``signoff/pending``
+   * - M4. The block benches hold vcm and va at fixed levels, the replica
+       bench drives 0.15 V, and the stab fixtures copy old sizes.
+     - figures untrue
+     - Partly built. Every fixture that holds the bias block passes it the
+       shaper's itune line. The ``ota``, ``step``, ``stab`` and ``replica``
+       benches still hold their own levels.
+     - ``bench-levels`` in ``signoff/pending``
+   * - M5. The gain window is used to 1.332 of its 1.353, and the drawn
+       shaper's parasitics move the gain by about 0.9% per 100 fF on V2.
+     - risks gain after extraction
+     - Not built: Ca as a vpp capacitor against a MIM Cb, so that k rises with
+       Cf at the cap corners.
+     - ``main`` gains at 1, 10 and 60 fC; ``coupling-vpp`` in
+       ``signoff/pending``
+   * - M6. Mismatch sample 1 calibrates to code 24 and peaks at 1.926 us.
+     - blocks peaking_time_mismatch
+     - Per-block mismatch runs showed the search ending about four codes low
+       from the replica's and the comparator's offsets, with the ladder's units
+       2% slow on top; see the note on the late mismatch sample. With the
+       fold-stack references the ten samples peak within the window, sample 9
+       0.3% above its lower edge. The offsets that add up were not removed.
+     - ``pulse`` bench, ten samples at tt

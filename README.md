@@ -25,39 +25,36 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/cocara.toml` that `.ci/run` made on a clean clone of commit 5b9a6cb with
-an empty HOME. Its verdict was SIGNOFF OPEN: 65 tests passed, the lock compared equal, the
-three planted faults failed their rows, and every row that failed stands in `signoff/pending`.
-The whole `.ci/run` took 23.1 min with the machine to itself. Every other figure was the same in
-the CI run of commit b124475 and in a signoff run of commit a289c46. In those runs the model
-figure was 0.09 to 0.17%, before its shaper deck got its own DAC start line. Where a row is judged at several corners, the worst value and its corner are
-given, with the spread. ENC is an estimate from `.noise` with the DAC held at its calibrated
-code and the clock stopped, since ngspice has no periodic noise analysis.
+Every figure below comes from the schematic (no block is drawn yet), from
+`signoff run signoff/cocara.toml --only spec` of commit 6d4060c, with every row of that group
+run whole. Every row that failed there stands in `signoff/pending`. Where a row is judged at
+several corners, the worst value and its corner are given, with the spread. ENC is an estimate
+from `.noise` with the DAC held at its calibrated code and the clock stopped, since ngspice has
+no periodic noise analysis.
 
 | figure | worst, where | spread over corners | limit | status |
 |---|---|---|---|---|
 | pulses in window (1, 10, 60 fC), 5 pF | 3 of 3 | 3 at every corner | 3 | met |
 | pulses in window, 10 pF | 3 of 3 | 3 at every corner | 3 | met |
-| peaking time, 10 fC, 5 pF | 1.742 us, slow_cold | 1.742 to 1.794 us | 1.692 to 1.908 | met |
-| peaking time, 10 mismatch samples | 1.926 us, tt sample 1 | 1.789 to 1.926 us, codes 20 to 28 | 1.692 to 1.908 | pending |
-| out rest level against vcm, 10 mismatch samples | 22.3 mV, tt sample 7 | 12.4 mV sigma | 90 mV, 30 mV sigma | met |
-| calibration | 62 cycles | codes 14 to 45 | 64 | met |
-| conversion gain, 10 fC | 3.747 mV/fC, fast_cold | 2.855 to 3.747 mV/fC | 2.805 to 3.795 | met |
-| ENC, 5 pF | 1041 e- rms, slow_hot | | 600 | pending |
-| INL over 0 to 60 fC | 0.13%, tt | 0.08 to 0.13% | 2% | met |
-| undershoot after 60 fC | none (-0.44%), slow_cold | | 8% | met |
-| supply rejection at 260 kHz | 34.8 dB, slow_hot | 34.8 to 36.9 dB | 30 dB | met |
-| power after calibration, clock stopped | 288 uW, tt | | 300 uW | met |
-| start-up to a settled output, 5 and 10 pF | 30.8 us | 30.8 us at every corner | 40 us | met |
+| peaking time, 10 fC, 5 pF | 1.748 us, slow_cold | 1.748 to 1.825 us | 1.692 to 1.908 | met |
+| peaking time, 10 mismatch samples | 1.698 us, tt sample 9 | 1.698 to 1.797 us, codes 20 to 32 | 1.692 to 1.908 | met |
+| out rest level against vcm, 10 mismatch samples | 18.2 mV, tt sample 3 | 9.5 mV sigma | 90 mV, 30 mV sigma | met |
+| calibration | 62 cycles | codes 13 to 44 | 64 | met |
+| conversion gain, 10 fC | 2.842 mV/fC, slow_hot | 2.842 to 3.744 mV/fC | 2.805 to 3.795 | met |
+| ENC, 5 pF | 877.5 e- rms, slow_hot | | 600 | pending |
+| INL over 0 to 60 fC | 0.13%, tt | 0.09 to 0.13% | 2% | met |
+| undershoot after 60 fC | none (-0.96%), slow_cold | | 8% | met |
+| supply rejection at 260 kHz | 34.8 dB, slow_hot | 34.8 to 36.7 dB | 30 dB | met |
+| power after calibration, clock stopped | 290.1 uW, tt | | 300 uW | met |
+| start-up to a settled output, 5 and 10 pF | 33.3 us, tt | 30.8 to 33.3 us | 40 us | met |
 | CSA phase margin, 2 and 10 pF | 76.5 deg, slow_cold, 2 pF | 76.5 to 87.0 deg | 60 deg | met |
 | CSA phase margin, preset closed | 84.2 deg, slow_cold, 2 pF | 84.2 to 92.8 deg | 60 deg | met |
 | CSA phase margin, precharge closed | 96.7 deg, fast_cold, 2 pF | 96.7 to 99.7 deg | 60 deg | met |
 | CSA open-loop gain | 84.1 dB, slow_hot, 2 pF | 84.1 to 85.9 dB | 80 dB | met |
-| CSA decay constant | 162 us, slow_cold | 125 to 162 us | 45 to 180 us | met |
+| CSA decay constant | 161 us, slow_cold | 125 to 161 us | 45 to 180 us | met |
 | output section phase margin | 77.8 deg, fast_cold | 77.8 to 81.6 deg | 60 deg | met |
 | shaper ringing, codes 0 and 63 | 0% | | 1% | met |
-| model against transistors, 10 fC peak | 0.26%, fast_cold | 0.10 to 0.26% | 5% | met |
+| model against transistors, 10 fC peak | 0.28%, fast_cold | 0.11 to 0.28% | 5% | met |
 | unit OTA offset, 20 instances | 2.41 mV sigma | | 3 mV | met |
 | unit OTA gm per supply current | 0.877 uS/uA, slow_hot | 0.877 to 1.002 uS/uA | 0.8 | met |
 | unit OTA noise factor | 15.9, fast_cold | 14.3 to 15.9 | 15 | pending |
@@ -65,32 +62,46 @@ code and the clock stopped, since ngspice has no periodic noise analysis.
 | logic bench, reset test | 64 codes, 0 failures, 0 unknown outputs | | | met |
 | OpenROAD flow of the logic | 0 violations, hold slack 0.137 ns | | 0, 0 ns | met |
 
-At tt the search ends at code 26 and the 10 fC pulse peaks at 1.780 us with 3.247 mV/fC.
-The three planted faults (logic, CSA feedback plates, CSA reset string) each fail their row.
-The rows that are not met stand in `signoff/pending` with their figures and reasons. The
-largest are the ENC, one mismatch sample's peaking time, and the unit's noise factor,
-output resistance and linearity. The noise bench writes a group summary of the per-device
-contributions to `noise_groups.txt` in its run folder and log. At tt (noise bench,
-`signoff sim` of commit 4d37acd, schematic) the largest groups are the bias block's vcm and
-va with 459 e-, the capsim with 355 e-, and each shaper unit with 213 to 312 e-. The pulse
-bench prints each sample's code, gain and out's rest level against vcm.
+At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.245 mV/fC. The
+gains at 1, 10 and 60 fC use the window from 2.836 (1 fC, slow_hot) to 3.771 mV/fC (60 fC,
+fast_cold). The unit OTA rows come from the `ota` bench, which still holds vcm at 0.55 V.
 
-This channel carries the quiet gate-driven unit OTA, the shaper rescaled around it, the
-chopped replica, the DAC at iu (13 + code), the CSA's reset bias that tracks at fast and
-hot, and the filtered references. These were first merged in commit bdfea93, then reverted
-when the transient stalled at power-up. The stall, five start-up and calibration faults and
-the charge dependence of the gain were then fixed. The design review rows C5 to C11 and
-these notes give the cause and fix of each:
-- the note on the merged channel's run time
-- the notes on its start-up and calibration
-- the note on the DAC's start line
-- the note on the gain spread
-- the note on the charge of the reset stack
+### Noise by group
+
+The noise bench writes a group summary of the per-device contributions to `noise_groups.txt`
+in its run folder and log. At slow_hot (same run, schematic, out against ground):
+
+| group | ENC, e- rms | plan's budget, e- rms |
+|---|---|---|
+| CSA input | 142 | 150 |
+| CSA bias lines and reset | 153 | 100 |
+| bias block, vcm and va | 45 | 50 |
+| DAC, A bias and mirror legs | 104 | 90 |
+| shaper units and capsim | 845 | 500 |
+| total | 877.5 | 540 |
+
+Inside the shaper the capsim gives 391 e-, xf2 344, xterm 333, xin 330, the half node's units
+xda and xdb 259 each, xf1 231, and x8a and x8b 133 each.
+
+### What changed
+
+vcm and va now come from a replica of the unit's fold stack that runs on the shaper's own leg
+current, each behind a pseudo-resistor filter under 10 Hz that the preset shorts. The group of
+the bias block fell from 551 e- with the poly string and its 2.4 kHz filter to 45 e-, and the
+ENC from 1041 to 877.5 e-. vcm rose by 67 to 83 mV at every corner, which the merged unit's
+cascodes needed at slow_hot. The same run puts the ten mismatch samples inside the peaking-time
+window. The design review's rows M1 and M6 and these notes give the cause and fix:
+- the note on vcm and va from a replica of the fold stack
+- the note on the late mismatch sample
+
+A first build of the rest of the quiet shaper (half units, no half node, a quieter unit, a vpp
+Ca, benches at the bias block's levels) did not close at the slow corners, and its findings are
+in the note on the first build of the quiet shaper. Those parts stand in `signoff/pending`.
 
 ![main bench at tt](doc/main_tt.png)
 
-The plot is made by `tools/plot_main.py` from the main bench's record at tt, 5 pF, in the
-signoff run of commit a289c46.
+The plot is made by `tools/plot_main.py` from the main bench's record at tt, 5 pF, in the same
+run.
 
 ## Sign-off
 
@@ -112,6 +123,7 @@ with its flow scripts, and the sky130A PDK under `PDK_ROOT`. Debian's `python3-p
 | `make test` | the project's tests (`python3 -m pytest -q tests`), the test command of CI |
 | `make sim` | the main bench at tt, and `doc/main_tt.png` of out, X and cal_done |
 | `make model` | compiles the real-number model and its testbench |
+| `make crossings` | the block benches at the crossing corners, through a scratch configuration that `tools/crossings.py` writes into `build/` (not a sign-off) |
 | `bash .ci/run` | CI: builds, tests, `signoff run signoff/cocara.toml`, prints `signoff/pending` |
 
 Measured times on this machine (8 cores), each a wall time on one thread with eight runs
