@@ -292,9 +292,11 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        bench drives 0.15 V, and the stab fixtures copy old sizes.
      - figures untrue
      - Partly built. Every fixture that holds the bias block passes it the
-       shaper's itune line. The ``ota``, ``step``, ``stab`` and ``replica``
-       benches still hold their own levels.
-     - ``bench-levels`` in ``signoff/pending``
+       shaper's itune line, and the ``replica`` bench takes its taps from
+       bias blocks at its corner and drives the vs that the string gives
+       (66 to 91 mV). The ``ota``, ``step`` and ``stab`` benches still hold
+       their own levels.
+     - ``replica`` bench; ``bench-levels`` in ``signoff/pending``
    * - M5. The gain window is used to 1.332 of its 1.353, and the drawn
        shaper's parasitics move the gain by about 0.9% per 100 fF on V2.
      - risks gain after extraction
