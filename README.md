@@ -90,8 +90,9 @@ current, each behind a pseudo-resistor filter under 10 Hz that the preset shorts
 the bias block fell from 551 e- with the poly string and its 2.4 kHz filter to 45 e-, and the
 ENC from 1041 to 877.5 e-. vcm rose by 67 to 83 mV at every corner, which the merged unit's
 cascodes needed at slow_hot. The same run puts the ten mismatch samples inside the peaking-time
-window. The replica testbench now takes its taps from the bias block at its corner
-and drives the vs that the channel drives, where its gm error is 0.75 to 4.25% (pending). The design review's rows M1 and M6 and these notes give the cause and fix:
+window. The replica testbench now takes its taps from the bias block at its corner and drives
+the vs that the channel drives, where its gm error is 0.75 to 4.25% (pending). The design
+review's rows M1, M4 and M6 and these notes give the cause and fix:
 - the note on vcm and va from a replica of the fold stack
 - the note on the late mismatch sample
 - the note on the replica testbench on the bias block's levels
