@@ -25,9 +25,13 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-`signoff run signoff/cocara.toml --only spec` of commit 6d4060c, with every row of that group
-run whole. Every row that failed there stands in `signoff/pending`. Where a row is judged at
+Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
+from `signoff run signoff/cocara.toml --only spec` of commit 6d4060c, and the whole `signoff
+run` that `.ci/run` made on a clean clone of commit fbf7081 with an empty HOME gave the same
+figures. Its verdict was SIGNOFF OPEN: 69 tests passed, the lock compared equal, the three
+planted faults failed their rows, and every row that failed stands in `signoff/pending`. The
+whole `.ci/run` took 30.4 min with the machine to itself, just over the 30 minutes that CI aims
+at: the spec group took 23.0 min and the planted faults 7.2 min. Where a row is judged at
 several corners, the worst value and its corner are given, with the spread. ENC is an estimate
 from `.noise` with the DAC held at its calibrated code and the clock stopped, since ngspice has
 no periodic noise analysis.
@@ -136,7 +140,8 @@ sharing the cores, from the signoff run of commit a289c46: main 3.0 to 3.7 min, 
 ota_offset and csa under 0.2 min. The whole spec group took 18.2 min and the three planted
 faults 6.0 min more. Each bench's `minutes` is about three times its time. Stab, inl and model
 are longer than the 3 minutes that a bench should take on one thread. Inl and model each run
-several decks one after another.
+several decks one after another. Since then the replica bench takes its taps from two bias
+blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7df20).
 
 ## Documents
 
