@@ -70,7 +70,7 @@ build/model/cocara_channel.vvp: model/cocara_channel.sv model/cocara_channel_tb.
 	iverilog -g2012 -Wall -o $@ -s cocara_channel_tb $^
 
 # CROSSING CORNERS
-# A scratch configuration of the crossing corners; its runs are recorded in doc/crossings.md.
+# A scratch configuration of the crossing corners, never a sign-off.
 CROSSING_BENCHES ?= csa stab ota replica step main
 .PHONY: crossings
 crossings: netlist rtl

@@ -15,6 +15,8 @@ Loop stability: CSA with the preset and the precharge open and closed, output se
 Iiref_a vdd csa_airef 1u
 Rref_a csa_airef vss 1G
 Cref_a csa_airef vss 1p
+* itune is tied high, since no shaper leg is here; the bias block's vcm and va are then not
+* the channel's, and only the 1 GOhm bias of each copy's node A takes va
 Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn csa_avr csa_avth rst vdd vdd vss bias
 XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The corners that the specification's ranges allow beyond the locked four. A configuration
 # cannot replace the corners of a file that it includes, so the rows are copied without their
-# own corner lists and sample counts. The result is a scratch file, never a sign-off.
+# own corner lists, and rows that draw mismatch samples are left out. The result is a scratch
+# file, never a sign-off.
 # name, process, vdd, temp, passives
 CORNERS = (
     ("x_slow_cold_low", "ss", 1.62, 0, "low"),
@@ -18,7 +19,7 @@ CORNERS = (
     ("x_slow_hot_low", "ss", 1.62, 85, "low"),
 )
 
-ROW_KEYS_DROPPED = re.compile(r"^\s*(corners|reason|samples|statistic)\s*=")
+ROW_KEYS_DROPPED = re.compile(r"^\s*(corners|reason)\s*=")
 
 
 class CrossingError(Exception):
@@ -42,9 +43,15 @@ def header(block):
     return block[0].strip() if block and block[0].startswith("[") else ""
 
 
-def configuration(project_text, limits_text):
-    if not re.search(r"^include\s*=", project_text, re.M):
+def included(project_text):
+    match = re.search(r'^include\s*=\s*"([^"]+)"', project_text, re.M)
+    if not match:
         raise CrossingError("the project configuration includes no limits file")
+    return match.group(1)
+
+
+def configuration(project_text, limits_text):
+    included(project_text)
     lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
              'no_liberty = "scratch configuration for the crossing runs, never a sign-off"', ""]
     for name, process, vdd, temp, passives in CORNERS:
@@ -54,9 +61,7 @@ def configuration(project_text, limits_text):
     for source in (limits_text, project_text):
         for block in blocks(source):
             kind = header(block)
-            if kind in ("", "[models]", "[[corner]]"):
-                continue
-            if kind == "[[fault]]":
+            if kind in ("", "[models]", "[[corner]]", "[[fault]]"):
                 continue
             if kind == "[[spec]]":
                 if any(re.match(r"^\s*samples\s*=", line) for line in block):
@@ -76,12 +81,9 @@ def main(argv):
     parser.add_argument("--config", default=str(ROOT / "signoff/cocara.toml"))
     parser.add_argument("--out", default=str(ROOT / "build/crossings.toml"))
     arguments = parser.parse_args(argv)
-    project = Path(arguments.config)
-    limits_name = re.search(r'^include\s*=\s*"([^"]+)"', project.read_text(), re.M)
-    if not limits_name:
-        raise CrossingError("no include line")
-    limits = ROOT / limits_name.group(1)
-    text = configuration(project.read_text(), limits.read_text())
+    project_text = Path(arguments.config).read_text()
+    limits = ROOT / included(project_text)
+    text = configuration(project_text, limits.read_text())
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     print(arguments.out)
