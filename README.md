@@ -27,14 +27,14 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
 from `signoff run signoff/cocara.toml --only spec` of commit 6d4060c, and the whole `signoff
-run` that `.ci/run` made on a clean clone of commit fbf7081 with an empty HOME gave the same
-figures. Its verdict was SIGNOFF OPEN: 69 tests passed, the lock compared equal, the three
-planted faults failed their rows, and every row that failed stands in `signoff/pending`. The
-whole `.ci/run` took 30.4 min with the machine to itself, just over the 30 minutes that CI aims
-at: the spec group took 23.0 min and the planted faults 7.2 min. Where a row is judged at
-several corners, the worst value and its corner are given, with the spread. ENC is an estimate
-from `.noise` with the DAC held at its calibrated code and the clock stopped, since ngspice has
-no periodic noise analysis.
+run` that `.ci/run` made on clean clones of commits fbf7081 and 447c63a with an empty HOME gave
+the same figures. Its verdict was SIGNOFF OPEN both times: 69 tests passed, the lock compared
+equal, the three planted faults failed their rows, and every row that failed stands in
+`signoff/pending`. The whole `.ci/run` of 447c63a took 25.7 min with the machine to itself (the
+spec group 17.7 min, the planted faults 7.7 min); that of fbf7081 took 30.4 min. Where a row is
+judged at several corners, the worst value and its corner are given, with the spread. ENC is an
+estimate from `.noise` with the DAC held at its calibrated code and the clock stopped, since
+ngspice has no periodic noise analysis.
 
 | figure | worst, where | spread over corners | limit | status |
 |---|---|---|---|---|
