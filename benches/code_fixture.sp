@@ -4,7 +4,7 @@
 
 * SUPPLY
 * DC and AC values serve .op, .noise and .ac; the ramp serves the transient.
-vsupply vdd_source 0 dc {vdd} ac {vdd_ac} pwl(0 0 2u {vdd})
+vsupply vdd_source 0 dc {vdd} ac {vdd_ac} pwl(0 {supply_start} 2u {vdd})
 rsupply vdd_source vdd 1
 
 * REFERENCE
@@ -24,9 +24,10 @@ vchop chop 0 0
 vcmp cmp_clk 0 0
 * The precharge and preset open when the search would open them: the CSA's filtered
 * bias lines need about 20 us, and the preset about 13 us after the precharge.
-vpre csa_pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 21u {vdd} 21.002u 0)
-vstart iu_start 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 4u {vdd} 4.002u 0)
-vrst csa_rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 33u {vdd} 33.002u 0)
+* A preset_level of 0 keeps every line released from the operating point on.
+vpre csa_pre 0 dc 0 pwl(0 0 2.5u 0 2.502u {preset_level} 21u {preset_level} 21.002u 0)
+vstart iu_start 0 dc 0 pwl(0 0 2.5u 0 2.502u {preset_level} 4u {preset_level} 4.002u 0)
+vrst csa_rst 0 dc 0 pwl(0 0 2.5u 0 2.502u {preset_level} 33u {preset_level} 33.002u 0)
 
 * DETECTOR
 * 20 ns base, 5 ns edges, so the flat top of 15 ns carries the charge.

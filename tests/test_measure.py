@@ -167,6 +167,41 @@ def test_reset_edge_direction():
         measure.pulse_figures(table, SUPPLY)
 
 
+# RELEASED CHANNEL
+
+def test_released_known_answers():
+    result = figures(measure.released_figures(channel_table([(5e-6, 10), (17e-6, 60)], stop=70e-6)))
+    assert result["pulses_ok"] == 2
+    assert result["tpeak_us"] == pytest.approx(1.8, abs=0.005)
+    assert result["gain_mv_fc"] == pytest.approx(3.3, rel=0.005)
+    assert result["gain_large_mv_fc"] == pytest.approx(3.3, rel=0.005)
+    assert result["undershoot_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_released_undershoot_is_the_large_pulse():
+    table = channel_table([(5e-6, 10), (80e-6, 60)], stop=140e-6, undershoot=0.05)
+    assert figures(measure.released_figures(table))["undershoot_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_released_small_pulse_in_either_order():
+    table = channel_table([(5e-6, 60), (70e-6, 10)], stop=130e-6)
+    table["v(out)"] = [0.8 + 2 * (value - 0.8) if t > 60e-6 else value
+                       for t, value in zip(table["time"], table["v(out)"])]
+    result = figures(measure.released_figures(table))
+    assert result["gain_mv_fc"] == pytest.approx(6.6, rel=0.005)
+    assert result["gain_large_mv_fc"] == pytest.approx(3.3, rel=0.005)
+    assert result["pulses_ok"] == 1
+
+
+def test_released_needs_two_pulses():
+    with pytest.raises(measure.MeasureError):
+        measure.released_figures(channel_table([(5e-6, 10)], stop=60e-6))
+    table = channel_table([(5e-6, 10), (17e-6, 60)], stop=70e-6)
+    del table["i(vq)"]
+    with pytest.raises(measure.MeasureError):
+        measure.released_figures(table)
+
+
 # WORST OF SEVERAL, IN BOTH ORDERS
 
 def test_inl_worst_point_either_end():

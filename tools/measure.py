@@ -277,6 +277,25 @@ def pulse_figures(table, supply):
             ("cal_code", final_code(table, supply)), ("rest_mv", rest), ("rest_abs_mv", abs(rest))]
 
 
+def released_figures(table):
+    """A 10 fC and a 60 fC pulse from the released channel's operating point."""
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    pulses = charge_pulses(time, column(table, "i(vq)"))
+    if len(pulses) != 2:
+        raise MeasureError(f"expected 2 charge pulses, found {len(pulses)}")
+    small, large = sorted(pulses, key=lambda pulse: pulse[2])
+    responses = {pulse: pulse_response(time, out, pulse) for pulse in pulses}
+    return [
+        ("pulses_ok", sum(1 for response in responses.values() if in_windows(response))),
+        ("tpeak_us", responses[small]["tpeak_us"]),
+        ("gain_mv_fc", responses[small]["gain_mv_fc"]),
+        ("undershoot_pct", undershoot_pct(time, out, large, responses[large])),
+        ("tpeak_large_us", responses[large]["tpeak_us"]),
+        ("gain_large_mv_fc", responses[large]["gain_mv_fc"]),
+    ]
+
+
 def rest_mv(time, out, vcm, pulse):
     """Where out rests against vcm just before a pulse."""
     start = pulse[0] - BASELINE_SPAN
@@ -318,7 +337,7 @@ def inl_figures(tables, supply):
 
 def run(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["main", "pulse", "inl"])
+    parser.add_argument("bench", choices=["main", "pulse", "inl", "released"])
     parser.add_argument("tables", nargs="+")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
@@ -329,6 +348,8 @@ def run(argv):
         raise MeasureError("one table expected")
     elif arguments.bench == "main":
         figures = main_figures(tables[0], arguments.vdd)
+    elif arguments.bench == "released":
+        figures = released_figures(tables[0])
     else:
         figures = pulse_figures(tables[0], arguments.vdd)
     for name, value in figures:

@@ -115,7 +115,8 @@ def rejection_db(supply_gain):
 def at_code(code, **settings):
     """Parameters of the fixed-code fixture, quiet unless a setting says otherwise."""
     # tpulse is tied to the end time of pulse_at_code.sp
-    params = {"code": code, "vdd_ac": 0, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u"}
+    params = {"code": code, "vdd_ac": 0, "iq_ac": 0, "charge_fc": 0, "tpulse": "40u",
+              "supply_start": 0, "preset_level": "{vdd}"}
     params.update(settings)
     return params
 
@@ -202,7 +203,16 @@ def inl_figures():
     return [("cal_code", code), ("inl_pct", measure.inl_pct(charges, peaks))]
 
 
-BENCHES = {"noise": noise_figures, "psrr": psrr_figures, "inl": inl_figures}
+def released_figures():
+    code = calibrated_code()
+    # Supply up and every preset line low from the operating point on; the times fit released_at_code.sp
+    settings = at_code(code, charge_fc=10, tpulse="5u", tpulse_large="17u", supply_start="{vdd}",
+                       preset_level=0)
+    folder, _ = run_deck("released", "benches/released_at_code.sp", settings)
+    return [("cal_code", code)] + measure.released_figures(measure.read_table(folder / "released.dat"))
+
+
+BENCHES = {"noise": noise_figures, "psrr": psrr_figures, "inl": inl_figures, "released": released_figures}
 
 
 if __name__ == "__main__":
