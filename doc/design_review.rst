@@ -56,8 +56,11 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
    * - R6. A fixed-gate gigaohm PMOS on node A turns on 4000 times harder
        when A rises 0.28 V, so A discharges within microseconds.
      - blocks inl, gain
-     - Tracking-gate PMOS for A, as in the CSA reset.
-     - ``inl``
+     - Tracking-gate PMOS for A, as in the CSA reset. Its gate is preset to
+       one VSG below va and rests on a capacitor to A, and the preset
+       switch sits in an isolated p-well tied to that level, so its junction
+       holds the gate there for as long as the channel runs.
+     - ``inl``; ``released`` at every corner
    * - R7. The preset switch shorts Cf, the CSA loop then crosses at 13 to
        30 MHz with negative phase margin and X rings during calibration.
      - risks main_function, peaking_time
@@ -312,3 +315,9 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        fold-stack references the ten samples peak within the window, sample 9
        0.3% above its lower edge. The offsets that add up were not removed.
      - ``pulse`` bench, ten samples at tt
+   * - L1. Once the preset opened, the junction of its switch pulled the gate
+       of A's string toward vss, and slow_hot gave 2.28 mV/fC, 1.58 us and
+       24% undershoot.
+     - blocks gain, peaking_time, undershoot
+     - Switch in a p-well on the preset level.
+     - ``released`` bench

@@ -17,7 +17,9 @@ Cwa a vss 5f $ wire estimate
 
 * BIAS OF A
 * The string's gate rides on A through Cg, so a rising A never turns it on harder.
-* The gate is preset to one VSG below va while rst is high and then floats on Cg.
+* The gate is preset to one VSG below va while rst is high and then rests on Cg. Its switch sits
+* in an isolated p-well tied to rg, so that the switch's junction, the one leakage on the gate,
+* holds it at rg rather than pulling it toward vss.
 XMLR nr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.05 uA
 XMNRD nr nr vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNRS rg nr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pA to nA sink for the diodes
@@ -35,7 +37,7 @@ XMRD10 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2
 XMRD11 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRD12 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRD13 rg rg va va sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSG rg rst rgate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate preset
+XMSG rg rst rgate rg sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate preset, deep n-well on vdd
 XCg rgate a sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 $ gate follows A
 XMR0 rs1 rgate va a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 in series, wells on A
 XMR1 rs2 rgate rs1 a sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,6 +29,10 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
   OTAs runs at itune. The replica must use the same device for its diode and its leg.
 - Coupling: Ca = 0.40 pF and Cb = 0.98 pF MIM. With 0.05 pF of parasitics at A, k = 0.28 and
   X sees 0.29 pF.
+- Bias of A: 13 `pfet_01v8_lvt` 1/1 um in series from va, wells on A, whose gate rides on A
+  through an 8 um MIM square. The preset ties the gate to 14 parallel diodes one VSG below va
+  through an NMOS switch in an isolated p-well on that level, which holds the gate there after
+  the preset opens (see the note on the leakage of A's bias).
 - Ladder: gm_in from A against vcm and gm_term on V1, one OTA each.
 - Half node: out carries 2 VL, so the feedback into V1 and V2 needs half a unit. Xda and Xdb
   hold half = (out + vcm)/2 by instance count, and f1 and f2 are whole OTAs on half. The two
