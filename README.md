@@ -26,15 +26,11 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
-from `signoff run signoff/cocara.toml --only spec` of commit 6d4060c, and the whole `signoff
-run` that `.ci/run` made on clean clones of commits fbf7081 and 447c63a with an empty HOME gave
-the same figures. Its verdict was SIGNOFF OPEN both times: 69 tests passed, the lock compared
-equal, the three planted faults failed their rows, and every row that failed stands in
-`signoff/pending`. The whole `.ci/run` of 447c63a took 25.7 min with the machine to itself (the
-spec group 17.7 min, the planted faults 7.7 min); that of fbf7081 took 30.4 min. Where a row is
-judged at several corners, the worst value and its corner are given, with the spread. ENC is an
-estimate from `.noise` with the DAC held at its calibrated code and the clock stopped, since
-ngspice has no periodic noise analysis.
+from `signoff run signoff/cocara.toml --only spec` of commit 383f2cc, whose verdict on the spec
+group left every failed row in `signoff/pending`. Where a row is judged at several corners, the
+worst value and its corner are given, with the spread. ENC is an estimate from `.noise` with the
+DAC held at its calibrated code and the clock stopped, since ngspice has no periodic noise
+analysis.
 
 | figure | worst, where | spread over corners | limit | status |
 |---|---|---|---|---|
@@ -44,11 +40,15 @@ ngspice has no periodic noise analysis.
 | peaking time, 10 mismatch samples | 1.698 us, tt sample 9 | 1.698 to 1.797 us, codes 20 to 32 | 1.692 to 1.908 | met |
 | out rest level against vcm, 10 mismatch samples | 18.2 mV, tt sample 3 | 9.5 mV sigma | 90 mV, 30 mV sigma | met |
 | calibration | 62 cycles | codes 13 to 44 | 64 | met |
-| conversion gain, 10 fC | 2.842 mV/fC, slow_hot | 2.842 to 3.744 mV/fC | 2.805 to 3.795 | met |
-| ENC, 5 pF | 877.5 e- rms, slow_hot | | 600 | pending |
+| conversion gain, 10 fC | 2.841 mV/fC, slow_hot | 2.841 to 3.743 mV/fC | 2.805 to 3.795 | met |
+| ENC, 5 pF | 880.6 e- rms, slow_hot | | 600 | pending |
 | INL over 0 to 60 fC | 0.13%, tt | 0.09 to 0.13% | 2% | met |
 | undershoot after 60 fC | none (-0.96%), slow_cold | | 8% | met |
-| supply rejection at 260 kHz | 34.8 dB, slow_hot | 34.8 to 36.7 dB | 30 dB | met |
+| released channel, pulses in window (10, 60 fC) | 2 of 2 | 2 at every corner | 2 | met |
+| released channel, peaking time, 10 fC | 1.751 us, slow_cold | 1.751 to 1.828 us | 1.692 to 1.908 | met |
+| released channel, conversion gain, 10 fC | 2.848 mV/fC, slow_hot | 2.848 to 3.747 mV/fC | 2.805 to 3.795 | met |
+| released channel, undershoot after 60 fC | none (-0.95%), slow_cold | | 8% | met |
+| supply rejection at 260 kHz | 34.1 dB, slow_hot | 34.1 to 36.7 dB | 30 dB | met |
 | power after calibration, clock stopped | 290.1 uW, tt | | 300 uW | met |
 | start-up to a settled output, 5 and 10 pF | 33.3 us, tt | 30.8 to 33.3 us | 40 us | met |
 | CSA phase margin, 2 and 10 pF | 76.5 deg, slow_cold, 2 pF | 76.5 to 87.0 deg | 60 deg | met |
@@ -68,7 +68,10 @@ ngspice has no periodic noise analysis.
 
 At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.245 mV/fC. The
 gains at 1, 10 and 60 fC use the window from 2.836 (1 fC, slow_hot) to 3.771 mV/fC (60 fC,
-fast_cold). The unit OTA rows come from the `ota` bench, which still holds vcm at 0.55 V.
+fast_cold). The released-channel rows come from the `released` bench, which calibrates and then
+pulses the front end from its DC operating point at the code found, with every preset line low
+and gmin at 1e-15 S, so that the devices' own leakage sets the nodes that the preset leaves
+behind. The unit OTA rows come from the `ota` bench, which still holds vcm at 0.55 V.
 
 ### Noise by group
 
@@ -77,29 +80,25 @@ in its run folder and log. At slow_hot (same run, schematic, out against ground)
 
 | group | ENC, e- rms | plan's budget, e- rms |
 |---|---|---|
-| CSA input | 142 | 150 |
-| CSA bias lines and reset | 153 | 100 |
+| CSA input | 151 | 150 |
+| CSA bias lines and reset | 169 | 100 |
 | bias block, vcm and va | 45 | 50 |
-| DAC, A bias and mirror legs | 104 | 90 |
-| shaper units and capsim | 845 | 500 |
-| total | 877.5 | 540 |
+| DAC, A bias and mirror legs | 77 | 90 |
+| shaper units and capsim | 846 | 500 |
+| total | 880.6 | 540 |
 
-Inside the shaper the capsim gives 391 e-, xf2 344, xterm 333, xin 330, the half node's units
+Inside the shaper the capsim gives 391 e-, xf2 344, xterm 335, xin 332, the half node's units
 xda and xdb 259 each, xf1 231, and x8a and x8b 133 each.
 
 ### What changed
 
-vcm and va now come from a replica of the unit's fold stack that runs on the shaper's own leg
-current, each behind a pseudo-resistor filter under 10 Hz that the preset shorts. The group of
-the bias block fell from 551 e- with the poly string and its 2.4 kHz filter to 45 e-, and the
-ENC from 1041 to 877.5 e-. vcm rose by 67 to 83 mV at every corner, which the merged unit's
-cascodes needed at slow_hot. The same run puts the ten mismatch samples inside the peaking-time
-window. The replica testbench now takes its taps from the bias block at its corner and drives
-the vs that the channel drives, where its gm error is 0.75 to 4.25% (pending). The design
-review's rows M1, M4 and M6 and these notes give the cause and fix:
-- the note on vcm and va from a replica of the fold stack
-- the note on the late mismatch sample
-- the note on the replica testbench on the bias block's levels
+Once the preset opened, the gate of A's bias string used to drift toward vss through the
+junction of its preset switch, within a fraction of a second at 85 C, and the released channel
+then gave 2.276 mV/fC, 1.575 us and 24.2% undershoot at slow_hot. The switch now sits in an
+isolated p-well tied to the gate's preset level, so its leakage holds the gate there. The
+design review's row L1 and the note on the leakage of A's bias give the cause and fix. The
+fixed-code `.noise` and `.ac` decks now take the gate at its preset level too, which moved the
+ENC from 877.5 to 880.6 e- and the supply rejection at slow_hot from 34.8 to 34.1 dB.
 
 A first build of the rest of the quiet shaper (half units, no half node, a quieter unit, a vpp
 Ca, benches at the bias block's levels) did not close at the slow corners, and its findings are
@@ -141,7 +140,9 @@ ota_offset and csa under 0.2 min. The whole spec group took 18.2 min and the thr
 faults 6.0 min more. Each bench's `minutes` is about three times its time. Stab, inl and model
 are longer than the 3 minutes that a bench should take on one thread. Inl and model each run
 several decks one after another. Since then the replica bench takes its taps from two bias
-blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7df20).
+blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7df20). The released bench,
+one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
+the machine (`signoff sim`, commit 616b69b).
 
 ## Documents
 

@@ -43,8 +43,9 @@ the string on A.
 
 ## Result
 
-Released bench, schematic, working tree on 616b69b with the fix (`signoff sim` at each corner).
-The crossings come from a scratch configuration made by `tools/crossings.py`.
+Released bench, schematic, commit 383f2cc (`signoff sim` at each corner, and the same figures
+in `signoff run --only spec`). The crossings come from a scratch configuration made by
+`tools/crossings.py` with two corners added.
 
 | corner | code | gate against `rg` | gain, 10 fC | peaking time, 10 fC | undershoot after 60 fC |
 |---|---|---|---|---|---|
