@@ -26,11 +26,14 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
-from `signoff run signoff/cocara.toml --only spec` of commit 383f2cc, whose verdict on the spec
-group left every failed row in `signoff/pending`. Where a row is judged at several corners, the
-worst value and its corner are given, with the spread. ENC is an estimate from `.noise` with the
-DAC held at its calibrated code and the clock stopped, since ngspice has no periodic noise
-analysis.
+from `signoff run signoff/cocara.toml --only spec` of commit 383f2cc, and the whole `signoff run`
+that `.ci/run` made on a clean clone of commit a481255 with an empty HOME gave the same figures.
+Its verdict was SIGNOFF OPEN: 73 tests passed, the lock compared equal, the three planted faults
+failed their rows, and every row that failed stands in `signoff/pending`. That `.ci/run` took
+21.5 min with the machine to itself (the spec group 16.1 min, the planted faults 5.1 min).
+Where a row is judged at several corners, the worst value and its corner are given, with the
+spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
+stopped, since ngspice has no periodic noise analysis.
 
 | figure | worst, where | spread over corners | limit | status |
 |---|---|---|---|---|
