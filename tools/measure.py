@@ -337,7 +337,7 @@ def inl_figures(tables, supply):
 
 def run(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["main", "pulse", "inl", "released"])
+    parser.add_argument("bench", choices=["main", "pulse", "inl"])
     parser.add_argument("tables", nargs="+")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
@@ -348,8 +348,6 @@ def run(argv):
         raise MeasureError("one table expected")
     elif arguments.bench == "main":
         figures = main_figures(tables[0], arguments.vdd)
-    elif arguments.bench == "released":
-        figures = released_figures(tables[0])
     else:
         figures = pulse_figures(tables[0], arguments.vdd)
     for name, value in figures:
