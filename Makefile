@@ -75,4 +75,4 @@ CROSSING_BENCHES ?= csa stab ota replica step main
 .PHONY: crossings
 crossings: netlist rtl
 	$(PYTHON_TEST) tools/crossings.py --out build/crossings.toml
-	signoff sim build/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
+	signoff sim build/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings-scratch

@@ -59,4 +59,26 @@ def test_missing_include_fails():
 
 def test_no_rows_fails():
     with pytest.raises(crossings.CrossingError):
-        crossings.configuration('include = "a"\n', "")
+        crossings.configuration('include = "a.limits.toml"\n', "")
+
+
+PART = """# a part that the project includes
+
+[[bench]]
+name = "main"
+deck = "benches/main.sp"
+"""
+
+
+def test_part_of_a_list_include_is_copied():
+    project = PROJECT.replace('include = "signoff/x.limits.toml"',
+                              'include = ["signoff/x.limits.toml", "signoff/x.part.toml"]')
+    assert crossings.included(project) == ["signoff/x.limits.toml", "signoff/x.part.toml"]
+    text = crossings.configuration(project, LIMITS, [PART])
+    assert 'deck = "benches/main.sp"' in text and 'deck = "benches/csa.sp"' in text
+    assert "a part that the project includes" not in text
+
+
+def test_list_include_without_limits_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.included('include = ["signoff/x.part.toml"]\n')

@@ -44,13 +44,17 @@ def header(block):
 
 
 def included(project_text):
-    match = re.search(r'^include\s*=\s*"([^"]+)"', project_text, re.M)
-    if not match:
+    """The files that the project includes, as one path or a list of paths."""
+    match = re.search(r"^include\s*=\s*(\[[^\]]*\]|\"[^\"]*\")", project_text, re.M)
+    paths = re.findall(r'"([^"]+)"', match.group(1)) if match else []
+    if not any(path.endswith(".limits.toml") for path in paths):
         raise CrossingError("the project configuration includes no limits file")
-    return match.group(1)
+    return paths
 
 
-def configuration(project_text, limits_text):
+def configuration(project_text, limits_text, part_texts=()):
+    """Scratch configuration: the crossing corners, then the locked rows, the blocks of the
+    included parts and the project's own rows and benches."""
     included(project_text)
     lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
              'no_liberty = "scratch configuration for the crossing runs, never a sign-off"', ""]
@@ -58,7 +62,7 @@ def configuration(project_text, limits_text):
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', ""]
     rows = 0
-    for source in (limits_text, project_text):
+    for source in (limits_text, *part_texts, project_text):
         for block in blocks(source):
             kind = header(block)
             if kind in ("", "[models]", "[[corner]]", "[[fault]]"):
@@ -82,8 +86,12 @@ def main(argv):
     parser.add_argument("--out", default=str(ROOT / "build/crossings.toml"))
     arguments = parser.parse_args(argv)
     project_text = Path(arguments.config).read_text()
-    limits = ROOT / included(project_text)
-    text = configuration(project_text, limits.read_text())
+    paths = included(project_text)
+    limits = [path for path in paths if path.endswith(".limits.toml")]
+    if len(limits) != 1:
+        raise CrossingError(f"the project configuration includes {len(limits)} limits files")
+    parts = [(ROOT / path).read_text() for path in paths if path not in limits]
+    text = configuration(project_text, (ROOT / limits[0]).read_text(), parts)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     print(arguments.out)

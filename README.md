@@ -116,7 +116,11 @@ run.
 
 The project is judged by `signoff`, a tool that the project needs and that this machine
 provides (`signoff help`). Its configuration is `signoff/cocara.toml`, which includes the
-locked limits `signoff/cocara.limits.toml`. Only a run whose last line is SIGNOFF PASS is
+locked limits `signoff/cocara.limits.toml`. A second configuration, `signoff/crossings.toml`,
+runs the main bench at the crossings of the stated supply and temperature that the locked
+corners leave out (tt, 1.62 V, 0 C; ff, 1.98 V, 85 C, low R and C) against the
+specification's peaking-time, calibration and main-function limits. Both include the channel's
+cells and main bench from `signoff/channel.part.toml`, which is not a configuration. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Building and testing
@@ -133,7 +137,7 @@ with its flow scripts, and the sky130A PDK under `PDK_ROOT`. Debian's `python3-p
 | `make sim` | the main bench at tt, and `doc/main_tt.png` of out, X and cal_done |
 | `make model` | compiles the real-number model and its testbench |
 | `make crossings` | the block benches at the crossing corners, through a scratch configuration that `tools/crossings.py` writes into `build/` (not a sign-off) |
-| `bash .ci/run` | CI: builds, tests, `signoff run signoff/cocara.toml`, prints `signoff/pending` |
+| `bash .ci/run` | CI: builds, tests, `signoff run` on `signoff/cocara.toml` and `signoff/crossings.toml`, prints `signoff/pending` |
 
 Measured times on this machine (8 cores), each a wall time on one thread with eight runs
 sharing the cores, from the signoff run of commit a289c46: main 3.0 to 3.7 min, pulse 2.0 to
