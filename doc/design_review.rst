@@ -8,7 +8,8 @@ block-by-block mismatch runs and a reading of the first channel, and the V rows 
 review of the revised plan. Their fixes were built block by block in the merge commit
 bdfea93. Rows C5 to C11 are the faults that the merged channel showed once it ran, and
 their fixes. The M rows came from a review of the merged channel, with per-device noise runs
-and an ideal model of its ladder. The table keeps the failing case, how severe
+and an ideal model of its ladder. Row Q1 came from main bench runs at crossings of the stated
+supply and temperature. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
 
@@ -321,3 +322,8 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
      - blocks gain, peaking_time, undershoot
      - Switch in a p-well on the preset level.
      - ``released`` bench
+   * - Q1. The first trial preceded the replica's bias, later ones settled
+       two cycles: tt, 1.62 V, 0 C ended at code 32, 1.606 us.
+     - blocks peaking_time
+     - Full scale at start; bit b settles b + 2 cycles; four-period window.
+     - ``main`` in ``signoff/crossings.toml``

@@ -22,6 +22,8 @@ module cal_fsm_tb;
     int free_cycles;                   // clock edges since rep_rst fell
     int chopped;
     int strobes;
+    int steady;                        // clock edges since the code last changed
+    logic [BITS-1:0] last_code;
 
     cal_fsm dut (.*);
 
@@ -54,6 +56,7 @@ module cal_fsm_tb;
             #(PERIOD * 1.3);
             check_known("in reset");
             if (!csa_rst || !csa_pre || !iu_start || !rep_rst || chop || cal_done || cmp_clk) fail("reset levels");
+            if (code !== '1) fail($sformatf("code %0d in reset, not full scale", code));
             @(negedge clk) rst_n = 1'b1;
 
             // SEARCH
@@ -62,6 +65,8 @@ module cal_fsm_tb;
             free_cycles = 0;
             chopped = 0;
             strobes = 0;
+            steady = 0;
+            last_code = code;
             while (!cal_done && cycles < 80) begin
                 @(posedge clk);
                 #1;
@@ -69,12 +74,22 @@ module cal_fsm_tb;
                 check_known("during the search");
                 if (!rep_rst) integrate++;
                 free_cycles = rep_rst ? 0 : free_cycles + 1;
+                steady = (code === last_code) ? steady + 1 : 0;
+                last_code = code;
+
+                // START AND SETTLE
+                // Full scale for six edges, then code 32 until the first decision. Each trial
+                // opens once its code has stood 8 edges (bit 5) or b + 2 edges (bit b).
+                if (cycles <= 5 && code !== '1) fail($sformatf("code %0d at edge %0d of the start", code, cycles));
+                if (cycles >= 6 && strobes == 0 && code !== 6'd32) fail($sformatf("code %0d at edge %0d before the first trial", code, cycles));
+                if (free_cycles == 1 && steady != (strobes == 0 ? 8 : BITS - strobes + 1))
+                    fail($sformatf("trial %0d opens after %0d edges on its code", strobes, steady));
 
                 // CHOP
                 // The window runs from the edge that releases rep_rst to the strobe,
-                // six edges later, and chop must cover its last three cycles.
-                if (chop !== (free_cycles >= 4)) fail($sformatf("chop %b at edge %0d of the window", chop, free_cycles));
-                if (cmp_clk !== (free_cycles == 7)) fail($sformatf("cmp_clk %b at edge %0d of the window", cmp_clk, free_cycles));
+                // four edges later, and chop must cover its last two cycles.
+                if (chop !== (free_cycles >= 3)) fail($sformatf("chop %b at edge %0d of the window", chop, free_cycles));
+                if (cmp_clk !== (free_cycles == 5)) fail($sformatf("cmp_clk %b at edge %0d of the window", cmp_clk, free_cycles));
                 if (chop && !cmp_clk) chopped++;
 
                 // PRECHARGE
@@ -89,10 +104,10 @@ module cal_fsm_tb;
             end
             cases++;
             if (!cal_done) fail("never done");
-            if (cycles > 64) fail($sformatf("%0d cycles", cycles));
+            if (cycles != 64) fail($sformatf("%0d cycles", cycles));
             if (code != target) fail($sformatf("code %0d", code));
-            if (integrate != BITS * (6 + 1)) fail($sformatf("%0d cycles with the integrator free", integrate));
-            if (chopped != BITS * 3) fail($sformatf("%0d chopped cycles before the strobes", chopped));
+            if (integrate != BITS * (4 + 1)) fail($sformatf("%0d cycles with the integrator free", integrate));
+            if (chopped != BITS * 2) fail($sformatf("%0d chopped cycles before the strobes", chopped));
             repeat (3) @(posedge clk);
             #1;
             if (code != target || !cal_done || csa_rst || iu_start || cmp_clk || chop || !rep_rst) fail("state after done");

@@ -1,8 +1,8 @@
 # Replica integrator
 
 The replica is one chopped unit (`ota_chop`) that integrates vs = vsp - vsn onto Crep,
-starting from vr, for the six clock periods of each search step. The unit runs unchopped for
-the first three periods and chopped for the last three, so its offset charge of the first
+starting from vr, for the four clock periods of each search step. The unit runs unchopped for
+the first two periods and chopped for the last two, so its offset charge of the first
 half is taken back in the second half while out keeps rising toward vth. A single level
 buffer sets out to vr during reset and drives the comparator's reference from vth while out
 integrates. Its offset therefore sits at both ends of the swing and cancels.
@@ -52,10 +52,10 @@ gm vs N T / Crep = vth - vr with the unit's gm at code 24 at tt (8.2 uS), vs = 0
 N T = 3 us and vth - vr = 0.44 V, less the 2.6% that each chop edge costs (see the note on the
 chop edge).
 
-Crep is now eight plates of 22.3 um, about 8.1 pF, centred from main bench runs at tt on the
-schematic (see the note on the channel's start-up and calibration). vs and vth - vr are both
-halved (75 mV and 0.22 V), which keeps their ratio and so the calibrated gm, and keeps the
-replica's output within 0.47 to 0.69 V.
+vs and vth - vr were then both halved (75 mV and 0.22 V), which keeps their ratio and so the
+calibrated gm, and keeps the replica's output within 0.47 to 0.69 V. Crep is now eight plates
+of 18.4 um, about 5.5 pF, for a window of four periods (2 us), centred from channel runs on the
+schematic (see the note on the search's settling).
 
 ## Level buffer
 
