@@ -10,17 +10,17 @@ Cwib otaib vss 5f ; wire estimate
 
 * INTEGRATOR
 Xota vsp vsn out otaib chop vdd vss ota_chop
-* Crep, eight plates of 18.4 um (about 5.5 pF), takes vs over four clock periods. Its size is
+* Crep, eight plates of 18.45 um (about 5.5 pF), takes vs over four clock periods. Its size is
 * centred from channel runs between the shortest peak of the mismatch samples at tt and the
 * longest, at ff, 1.98 V, 85 C, where a DAC step is 3% of the current.
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1 ; eight plates for Crep
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
-XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1 ; eight plates for Crep
+XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC5 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC6 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC7 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
+XC8 out vss sky130_fd_pr__cap_mim_m3_1 W=18.45 L=18.45 MF=1 m=1
 
 * LEVEL BUFFER
 * One follower sets out to vr during reset and drives ref from vth while out integrates, so its

@@ -50,12 +50,15 @@ locked ones and tt, 1.62 V, 0 C; ff, 1.98 V, 85 C; ff, 1.62 V, 85 C, low R and C
 - The search starts with the DAC at full scale, in reset and for six cycles after it, so the
   replica's bias lines slew on 1.7 times the current of code 32. Code 32 then stands eight
   cycles before its trial.
-- The trial of bit b opens b + 2 cycles after its code step (7 for bit 5 after the start,
+- The trial of bit b opens b + 2 cycles after its code step (eight for bit 5 after the start,
   6 down to 2 for bits 4 to 0), since each halving of the step needs about one time constant
   less.
 - The integration window is four clock periods, chopped after two, and Crep is eight plates
-  of 18.4 um, scaled from 22.7 um by the shorter window and centred on channel runs: the
-  mismatch samples at tt set the short end, ff, 1.98 V, 85 C the long one.
+  of 18.45 um, scaled from 22.7 um by the shorter window and centred on channel runs: the
+  mismatch samples at tt set the short end, ff, 1.98 V, 85 C the long one. With plates of
+  18.4 um the 1 fC pulse at fast_cold and 10 pF peaked at 1.906 us (code 12); 18.45 um moves
+  fast_cold to code 13 (1.871 us) and leaves the shortest mismatch sample at 1.697 us (scratch
+  runs of the main and pulse benches).
 - Calibration takes 64 cycles. The start that the search needs is the main bench's: VDD
   ramps from 0 to its level in 2 us, and rst_n is released 2 us after VDD is at its level
   (4 us after the ramp starts) or later.

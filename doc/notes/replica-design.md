@@ -54,7 +54,7 @@ chop edge).
 
 vs and vth - vr were then both halved (75 mV and 0.22 V), which keeps their ratio and so the
 calibrated gm, and keeps the replica's output within 0.47 to 0.69 V. Crep is now eight plates
-of 18.4 um, about 5.5 pF, for a window of four periods (2 us), centred from channel runs on the
+of 18.45 um, about 5.5 pF, for a window of four periods (2 us), centred from channel runs on the
 schematic (see the note on the search's settling).
 
 ## Level buffer
