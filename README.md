@@ -8,6 +8,11 @@ every shaper transconductor through a 6-bit current DAC, against a replica gm-C 
 a StrongARM comparator, so that the channel peaks at 1.8 us. The channel reads 2 to 10 pF
 strips, runs from 1.62 to 1.98 V over 0 to 85 C and gives about 3.3 mV/fC.
 
+The search needs this start, which the main bench applies: VDD ramps from 0 to its level in
+2 us, and rst_n is held low until 2 us after VDD is at its level (4 us from the start of the
+ramp) or longer. A faster ramp still needs rst_n held 4 us from its start. The search then
+takes 64 cycles of the 2 MHz clock.
+
 ```
  in --+--[csa]-- X --Ca-- A --[leapfrog ladder: gm_in, gm_term, C1 | out node | capsim]--[gm8/gm9]-- out
       Cdet        |       |                                                                 0.5 pF next stage
@@ -26,11 +31,8 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
-from `signoff run signoff/cocara.toml --only spec` of commit 383f2cc, and the whole `signoff run`
-that `.ci/run` made on a clean clone of commit a481255 with an empty HOME gave the same figures.
-Its verdict was SIGNOFF OPEN: 73 tests passed, the lock compared equal, the three planted faults
-failed their rows, and every row that failed stands in `signoff/pending`. That `.ci/run` took
-21.5 min with the machine to itself (the spec group 16.1 min, the planted faults 5.1 min).
+from `signoff run signoff/cocara.toml --only spec` of commit 444f636, and those at the crossings
+from `signoff run signoff/crossings.toml` of the same commit.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
@@ -39,21 +41,21 @@ stopped, since ngspice has no periodic noise analysis.
 |---|---|---|---|---|
 | pulses in window (1, 10, 60 fC), 5 pF | 3 of 3 | 3 at every corner | 3 | met |
 | pulses in window, 10 pF | 3 of 3 | 3 at every corner | 3 | met |
-| peaking time, 10 fC, 5 pF | 1.748 us, slow_cold | 1.748 to 1.825 us | 1.692 to 1.908 | met |
-| peaking time, 10 mismatch samples | 1.698 us, tt sample 9 | 1.698 to 1.797 us, codes 20 to 32 | 1.692 to 1.908 | met |
+| peaking time, 10 fC, 5 pF | 1.728 us, slow_cold | 1.728 to 1.825 us | 1.692 to 1.908 | met |
+| peaking time, 10 mismatch samples | 1.697 us, tt sample 9 | 1.697 to 1.797 us, codes 20 to 29 | 1.692 to 1.908 | met |
 | out rest level against vcm, 10 mismatch samples | 18.2 mV, tt sample 3 | 9.5 mV sigma | 90 mV, 30 mV sigma | met |
-| calibration | 62 cycles | codes 13 to 44 | 64 | met |
+| calibration | 64 cycles | codes 13 to 44 | 64 | met |
 | conversion gain, 10 fC | 2.841 mV/fC, slow_hot | 2.841 to 3.743 mV/fC | 2.805 to 3.795 | met |
 | ENC, 5 pF | 880.6 e- rms, slow_hot | | 600 | pending |
-| INL over 0 to 60 fC | 0.13%, tt | 0.09 to 0.13% | 2% | met |
+| INL over 0 to 60 fC | 0.13%, tt | 0.08 to 0.13% | 2% | met |
 | undershoot after 60 fC | none (-0.96%), slow_cold | | 8% | met |
 | released channel, pulses in window (10, 60 fC) | 2 of 2 | 2 at every corner | 2 | met |
-| released channel, peaking time, 10 fC | 1.751 us, slow_cold | 1.751 to 1.828 us | 1.692 to 1.908 | met |
+| released channel, peaking time, 10 fC | 1.730 us, slow_cold | 1.730 to 1.828 us | 1.692 to 1.908 | met |
 | released channel, conversion gain, 10 fC | 2.848 mV/fC, slow_hot | 2.848 to 3.747 mV/fC | 2.805 to 3.795 | met |
 | released channel, undershoot after 60 fC | none (-0.95%), slow_cold | | 8% | met |
-| supply rejection at 260 kHz | 34.1 dB, slow_hot | 34.1 to 36.7 dB | 30 dB | met |
-| power after calibration, clock stopped | 290.1 uW, tt | | 300 uW | met |
-| start-up to a settled output, 5 and 10 pF | 33.3 us, tt | 30.8 to 33.3 us | 40 us | met |
+| supply rejection at 260 kHz | 34.1 dB, slow_hot | 34.1 to 36.8 dB | 30 dB | met |
+| power after calibration, clock stopped | 291.6 uW, tt | | 300 uW | met |
+| start-up to a settled output, 5 and 10 pF | 34.3 us, tt | 31.8 to 34.3 us | 40 us | met |
 | CSA phase margin, 2 and 10 pF | 76.5 deg, slow_cold, 2 pF | 76.5 to 87.0 deg | 60 deg | met |
 | CSA phase margin, preset closed | 84.2 deg, slow_cold, 2 pF | 84.2 to 92.8 deg | 60 deg | met |
 | CSA phase margin, precharge closed | 96.7 deg, fast_cold, 2 pF | 96.7 to 99.7 deg | 60 deg | met |
@@ -67,14 +69,27 @@ stopped, since ngspice has no periodic noise analysis.
 | unit OTA noise factor | 15.9, fast_cold | 14.3 to 15.9 | 15 | pending |
 | unit OTA gm ro | 464, slow_hot | 464 to 2003 | 3000 | pending |
 | logic bench, reset test | 64 codes, 0 failures, 0 unknown outputs | | | met |
-| OpenROAD flow of the logic | 0 violations, hold slack 0.137 ns | | 0, 0 ns | met |
+| OpenROAD flow of the logic | 0 violations, hold slack 0.141 ns | | 0, 0 ns | met |
 
-At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.245 mV/fC. The
-gains at 1, 10 and 60 fC use the window from 2.836 (1 fC, slow_hot) to 3.771 mV/fC (60 fC,
-fast_cold). The released-channel rows come from the `released` bench, which calibrates and then
-pulses the front end from its DC operating point at the code found, with every preset line low
-and gmin at 1e-15 S, so that the devices' own leakage sets the nodes that the preset leaves
-behind. The unit OTA rows come from the `ota` bench, which still holds vcm at 0.55 V.
+At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.244 mV/fC. The
+gains at 1, 10 and 60 fC use the window from 2.841 (10 fC, slow_hot) to 3.771 mV/fC (60 fC,
+fast_cold). The peaking time uses the window from 1.697 us (mismatch sample 9 at tt) to
+1.871 us (1 fC, fast_cold, 10 pF) at the four corners, and to 1.905 us (1 fC) at ff, 1.98 V,
+85 C, where a DAC step is 3% of the current at code 17. The rest of the spread is the
+replica's tracking of the ladder over corners and mismatch. The released-channel rows come
+from the `released` bench, which calibrates and then pulses the front end from its DC
+operating point at the code found, with every preset line low and gmin at 1e-15 S, so that
+the devices' own leakage sets the nodes that the preset leaves behind. The unit OTA rows come
+from the `ota` bench, which still holds vcm at 0.55 V.
+
+### Crossings
+
+| crossing | code | peaking time, 1 / 10 / 60 fC | gain, 1 / 10 / 60 fC | pulses in window | cycles |
+|---|---|---|---|---|---|
+| tt, 1.62 V, 0 C | 24 | 1.777 / 1.774 / 1.780 us | 3.236 / 3.252 / 3.277 mV/fC | 3 of 3 | 64 |
+| ff, 1.98 V, 85 C, low R and C | 17 | 1.905 / 1.899 / 1.853 us | 3.768 / 3.841 / 3.878 mV/fC | 1 of 3 | 64 |
+
+At ff, 1.98 V, 85 C the untrimmed gain is above its window, which stands in `signoff/pending`.
 
 ### Noise by group
 
@@ -95,13 +110,13 @@ xda and xdb 259 each, xf1 231, and x8a and x8b 133 each.
 
 ### What changed
 
-Once the preset opened, the gate of A's bias string used to drift toward vss through the
-junction of its preset switch, within a fraction of a second at 85 C, and the released channel
-then gave 2.276 mV/fC, 1.575 us and 24.2% undershoot at slow_hot. The switch now sits in an
-isolated p-well tied to the gate's preset level, so its leakage holds the gate there. The
-design review's row L1 and the note on the leakage of A's bias give the cause and fix. The
-fixed-code `.noise` and `.ac` decks now take the gate at its preset level too, which moved the
-ENC from 877.5 to 880.6 e- and the supply rejection at slow_hot from 34.8 to 34.1 dB.
+The search used to decide its first trial before the replica's bias lines were up, and each
+later trial two cycles after its code step, before MR's gate line had settled. It ended at
+code 32 (1.606 us) at tt, 1.62 V, 0 C and three codes low (1.962 us) at ff, 1.98 V, 85 C. It
+now holds the DAC at full scale through the start, gives the trial of bit b b + 2 cycles
+after its code step, and integrates over four clock periods, with Crep scaled to match. The
+design review's row Q1 and the note on the search's settling give the cause, the attempts
+and the fix.
 
 A first build of the rest of the quiet shaper (half units, no half node, a quieter unit, a vpp
 Ca, benches at the bias block's levels) did not close at the slow corners, and its findings are
@@ -149,7 +164,9 @@ are longer than the 3 minutes that a bench should take on one thread. Inl and mo
 several decks one after another. Since then the replica bench takes its taps from two bias
 blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7df20). The released bench,
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
-the machine (`signoff sim`, commit 616b69b).
+the machine (`signoff sim`, commit 616b69b). The whole spec group of commit 444f636 took
+19.1 min, and `signoff run signoff/crossings.toml` of the same commit, its two main runs side
+by side, 4.0 min, the two sharing the machine.
 
 ## Documents
 
