@@ -32,7 +32,12 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
 from `signoff run signoff/cocara.toml --only spec` of commit 444f636, and those at the crossings
-from `signoff run signoff/crossings.toml` of the same commit.
+from `signoff run signoff/crossings.toml` of the same commit. The whole `.ci/run` on a clean
+clone of commit fd071a2 with an empty HOME gave the same figures for both configurations. Both
+verdicts were SIGNOFF OPEN: 75 tests passed, the lock compared equal, the three planted faults
+failed their rows, and every row that failed stands in `signoff/pending`. That `.ci/run` took
+27.5 min with the machine to itself (the spec group 21.3 min and the planted faults 6.0 min,
+with the crossings, 5.8 min, beside the spec group).
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
