@@ -77,7 +77,7 @@ stopped, since ngspice has no periodic noise analysis.
 | OpenROAD flow of the logic | 0 violations, hold slack 0.141 ns | | 0, 0 ns | met |
 
 At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.244 mV/fC. The
-gains at 1, 10 and 60 fC use the window from 2.841 (10 fC, slow_hot) to 3.771 mV/fC (60 fC,
+gains at 1, 10 and 60 fC use the window from 2.834 (1 fC, slow_cold) to 3.771 mV/fC (60 fC,
 fast_cold). The peaking time uses the window from 1.697 us (mismatch sample 9 at tt) to
 1.871 us (1 fC, fast_cold, 10 pF) at the four corners, and to 1.905 us (1 fC) at ff, 1.98 V,
 85 C, where a DAC step is 3% of the current at code 17. The rest of the spread is the
