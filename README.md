@@ -171,7 +171,10 @@ blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
 the machine (`signoff sim`, commit 616b69b). The whole spec group of commit 444f636 took
 19.1 min, and `signoff run signoff/crossings.toml` of the same commit, its two main runs side
-by side, 4.0 min, the two sharing the machine.
+by side, 4.0 min, the two sharing the machine. On a second machine of the same kind, `.ci/run`
+on a clean clone of commit d5eccff with an empty HOME took 38.5 min with the machine to itself
+(the spec group 27.0 min, the planted faults 8.0 min, the crossings 6.2 min beside the spec
+group), with the same verdicts and the same figures, over the 30 minutes that CI aims at.
 
 ## Documents
 
