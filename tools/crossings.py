@@ -47,8 +47,9 @@ def included(project_text):
     """The files that the project includes, as one path or a list of paths."""
     match = re.search(r"^include\s*=\s*(\[[^\]]*\]|\"[^\"]*\")", project_text, re.M)
     paths = re.findall(r'"([^"]+)"', match.group(1)) if match else []
-    if not any(path.endswith(".limits.toml") for path in paths):
-        raise CrossingError("the project configuration includes no limits file")
+    limits = sum(path.endswith(".limits.toml") for path in paths)
+    if limits != 1:
+        raise CrossingError(f"the project configuration includes {limits} limits files, not one")
     return paths
 
 
@@ -87,11 +88,9 @@ def main(argv):
     arguments = parser.parse_args(argv)
     project_text = Path(arguments.config).read_text()
     paths = included(project_text)
-    limits = [path for path in paths if path.endswith(".limits.toml")]
-    if len(limits) != 1:
-        raise CrossingError(f"the project configuration includes {len(limits)} limits files")
-    parts = [(ROOT / path).read_text() for path in paths if path not in limits]
-    text = configuration(project_text, (ROOT / limits[0]).read_text(), parts)
+    limits = next(path for path in paths if path.endswith(".limits.toml"))
+    parts = [(ROOT / path).read_text() for path in paths if path != limits]
+    text = configuration(project_text, (ROOT / limits).read_text(), parts)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     print(arguments.out)
