@@ -16,7 +16,7 @@ Xcsa in x ibcsa irst 0 0 vdd 0 csa
 Cdet in 0 {cdet}
 Rdet in 0 100G
 * The shaper input is Ca into Cb at node A, which its gigaohm bias holds at va
-XCa x xa sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCa xa x 0 sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 m=37
 XCb xa 0 sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
 Ra xa va 1G
 

@@ -21,7 +21,7 @@ Xbias_a csa_airef csa_aib csa_airst csa_aiu csa_avcm csa_ava csa_avsp csa_avsn c
 XMdac_a csa_aiu csa_aiu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xa csa_ain csa_aout csa_aib csa_airst rst pre vdd vss csa
 Ca test csa_ain 1
-XCa_a csa_aout csa_anode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCa_a csa_anode csa_aout vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 m=37
 XCb_a csa_anode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
 Ra_a csa_anode csa_ava 1G
 
@@ -32,7 +32,7 @@ Xbias_b csa_biref csa_bib csa_birst csa_biu csa_bvcm csa_bva csa_bvsp csa_bvsn c
 XMdac_b csa_biu csa_biu vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xb csa_bin csa_bout csa_bib csa_birst rst pre vdd vss csa
 Cb test csa_bout 1
-XCa_b csa_bout csa_bnode sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCa_b csa_bnode csa_bout vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 m=37
 XCb_b csa_bnode vss sky130_fd_pr__cap_mim_m3_1 W=17.6 L=17.6 MF=1
 Ra_b csa_bnode csa_bva 1G
 Cdet csa_bin vss {cdet}

@@ -11,8 +11,13 @@ XMLDA bda ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 
 XMLDB bdb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=20 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * COUPLING
-XCa in a sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 $ 0.40 pF, X sees about 0.29 pF
-XCb a vss sky130_fd_pr__cap_mim_m3_1 W=21.75 L=21.75 MF=1 $ k = 0.284 with the parasitics of A, for 3.25 mV/fC at tt with the narrow reset
+* Ca is a vpp capacitor and Cb MIM, so that k rises and falls with Cf at the cap corners: the
+* gain goes as k/Cf, and d ln(k/Cf) = (1 - k)(d ln Ca - d ln Cb) - d ln Cf. The kit moves this
+* vpp cell by +-22.5% and MIM by about +-12%, so k moves by -9% and +6% at cap low and high
+* against Cf's -13% and +14%.
+* The shield and its plate c0 face A, so X sees no shield capacitance.
+XCa a in vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2m3_shieldl1 m=37 $ 0.40 pF, X sees about 0.28 pF
+XCb a vss sky130_fd_pr__cap_mim_m3_1 W=20.8 L=20.8 MF=1 $ k = 0.284 with the shield's 68 fF and the parasitics of A, for 3.25 mV/fC at tt
 Cwa a vss 5f $ wire estimate
 
 * BIAS OF A
