@@ -8,7 +8,7 @@ block-by-block mismatch runs and a reading of the first channel, and the V rows 
 review of the revised plan. Their fixes were built block by block in the merge commit
 bdfea93. Rows C5 to C11 are the faults that the merged channel showed once it ran, and
 their fixes. The M rows came from a review of the merged channel, with per-device noise runs
-and an ideal model of its ladder. Row Q1 came from main bench runs at crossings of the stated
+and an ideal model of its ladder. Rows Q1 and Q2 came from main bench runs at crossings of the stated
 supply and temperature. The table keeps the failing case, how severe
 it was, what was changed, and which bench or run now covers it. Where a case is not
 closed, its row in ``signoff/pending`` gives the figure and the reason.
@@ -304,8 +304,8 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
    * - M5. The gain window is used to 1.332 of its 1.353, and the drawn
        shaper's parasitics move the gain by about 0.9% per 100 fF on V2.
      - risks gain after extraction
-     - Not built: Ca as a vpp capacitor against a MIM Cb, so that k rises with
-       Cf at the cap corners.
+     - Built (Q2): Ca as a vpp capacitor against a MIM Cb, so that k rises with
+       Cf at the cap corners. The row that holds a 2% margin is not built.
      - ``main`` gains at 1, 10 and 60 fC; ``coupling-vpp`` in
        ``signoff/pending``
    * - M6. Mismatch sample 1 calibrates to code 24 and peaks at 1.926 us.
@@ -326,4 +326,9 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
        two cycles: tt, 1.62 V, 0 C ended at code 32, 1.606 us.
      - blocks peaking_time
      - Full scale at start; bit b settles b + 2 cycles; four-period window.
+     - ``main`` in ``signoff/crossings.toml``
+   * - Q2. At ff, 85 C, low passives, 10 and 60 fC read 3.80 to 3.88 mV/fC:
+       Cf's low corner and a ladder peak 3.6% above 0 C.
+     - blocks gain
+     - Ca of 37 vpp cells against MIM Cb.
      - ``main`` in ``signoff/crossings.toml``

@@ -31,13 +31,8 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
-from `signoff run signoff/cocara.toml --only spec` of commit 444f636, and those at the crossings
-from `signoff run signoff/crossings.toml` of the same commit. The whole `.ci/run` on a clean
-clone of commit fd071a2 with an empty HOME gave the same figures for both configurations. Both
-verdicts were SIGNOFF OPEN: 75 tests passed, the lock compared equal, the three planted faults
-failed their rows, and every row that failed stands in `signoff/pending`. That `.ci/run` took
-27.5 min with the machine to itself (the spec group 21.3 min and the planted faults 6.0 min,
-with the crossings, 5.8 min, beside the spec group).
+from `signoff run signoff/cocara.toml --only spec` of commit aab57fa, and those at the crossings
+from `signoff run signoff/crossings.toml` of the same commit.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
@@ -46,29 +41,29 @@ stopped, since ngspice has no periodic noise analysis.
 |---|---|---|---|---|
 | pulses in window (1, 10, 60 fC), 5 pF | 3 of 3 | 3 at every corner | 3 | met |
 | pulses in window, 10 pF | 3 of 3 | 3 at every corner | 3 | met |
-| peaking time, 10 fC, 5 pF | 1.728 us, slow_cold | 1.728 to 1.825 us | 1.692 to 1.908 | met |
-| peaking time, 10 mismatch samples | 1.697 us, tt sample 9 | 1.697 to 1.797 us, codes 20 to 29 | 1.692 to 1.908 | met |
+| peaking time, 10 fC, 5 pF | 1.729 us, slow_cold | 1.729 to 1.823 us | 1.692 to 1.908 | met |
+| peaking time, 10 mismatch samples | 1.698 us, tt sample 9 | 1.698 to 1.797 us, codes 20 to 29 | 1.692 to 1.908 | met |
 | out rest level against vcm, 10 mismatch samples | 18.2 mV, tt sample 3 | 9.5 mV sigma | 90 mV, 30 mV sigma | met |
 | calibration | 64 cycles | codes 13 to 44 | 64 | met |
-| conversion gain, 10 fC | 2.841 mV/fC, slow_hot | 2.841 to 3.743 mV/fC | 2.805 to 3.795 | met |
-| ENC, 5 pF | 880.6 e- rms, slow_hot | | 600 | pending |
-| INL over 0 to 60 fC | 0.13%, tt | 0.08 to 0.13% | 2% | met |
-| undershoot after 60 fC | none (-0.96%), slow_cold | | 8% | met |
+| conversion gain, 10 fC | 2.981 mV/fC, slow_hot | 2.981 to 3.438 mV/fC | 2.805 to 3.795 | met |
+| ENC, 5 pF | 841.8 e- rms, slow_hot | | 600 | pending |
+| INL over 0 to 60 fC | 0.13%, tt | 0.06 to 0.13% | 2% | met |
+| undershoot after 60 fC | none (-0.95%), slow_cold | | 8% | met |
 | released channel, pulses in window (10, 60 fC) | 2 of 2 | 2 at every corner | 2 | met |
-| released channel, peaking time, 10 fC | 1.730 us, slow_cold | 1.730 to 1.828 us | 1.692 to 1.908 | met |
-| released channel, conversion gain, 10 fC | 2.848 mV/fC, slow_hot | 2.848 to 3.747 mV/fC | 2.805 to 3.795 | met |
-| released channel, undershoot after 60 fC | none (-0.95%), slow_cold | | 8% | met |
-| supply rejection at 260 kHz | 34.1 dB, slow_hot | 34.1 to 36.8 dB | 30 dB | met |
+| released channel, peaking time, 10 fC | 1.732 us, slow_cold | 1.732 to 1.827 us | 1.692 to 1.908 | met |
+| released channel, conversion gain, 10 fC | 2.988 mV/fC, slow_hot | 2.988 to 3.442 mV/fC | 2.805 to 3.795 | met |
+| released channel, undershoot after 60 fC | none (-0.94%), slow_cold | | 8% | met |
+| supply rejection at 260 kHz | 33.9 dB, slow_hot | 33.9 to 36.5 dB | 30 dB | met |
 | power after calibration, clock stopped | 291.6 uW, tt | | 300 uW | met |
 | start-up to a settled output, 5 and 10 pF | 34.3 us, tt | 31.8 to 34.3 us | 40 us | met |
-| CSA phase margin, 2 and 10 pF | 76.5 deg, slow_cold, 2 pF | 76.5 to 87.0 deg | 60 deg | met |
-| CSA phase margin, preset closed | 84.2 deg, slow_cold, 2 pF | 84.2 to 92.8 deg | 60 deg | met |
-| CSA phase margin, precharge closed | 96.7 deg, fast_cold, 2 pF | 96.7 to 99.7 deg | 60 deg | met |
+| CSA phase margin, 2 and 10 pF | 77.2 deg, slow_cold, 2 pF | 77.2 to 87.0 deg | 60 deg | met |
+| CSA phase margin, preset closed | 84.3 deg, tt, 2 pF | 84.3 to 92.7 deg | 60 deg | met |
+| CSA phase margin, precharge closed | 96.8 deg, fast_cold, 2 pF | 96.8 to 99.5 deg | 60 deg | met |
 | CSA open-loop gain | 84.1 dB, slow_hot, 2 pF | 84.1 to 85.9 dB | 80 dB | met |
 | CSA decay constant | 161 us, slow_cold | 125 to 161 us | 45 to 180 us | met |
 | output section phase margin | 77.8 deg, fast_cold | 77.8 to 81.6 deg | 60 deg | met |
 | shaper ringing, codes 0 and 63 | 0% | | 1% | met |
-| model against transistors, 10 fC peak | 0.28%, fast_cold | 0.11 to 0.28% | 5% | met |
+| model against transistors, 10 fC peak | 0.26%, fast_cold | 0.09 to 0.26% | 5% | met |
 | unit OTA offset, 20 instances | 2.41 mV sigma | | 3 mV | met |
 | unit OTA gm per supply current | 0.877 uS/uA, slow_hot | 0.877 to 1.002 uS/uA | 0.8 | met |
 | unit OTA noise factor | 15.9, fast_cold | 14.3 to 15.9 | 15 | pending |
@@ -76,11 +71,12 @@ stopped, since ngspice has no periodic noise analysis.
 | logic bench, reset test | 64 codes, 0 failures, 0 unknown outputs | | | met |
 | OpenROAD flow of the logic | 0 violations, hold slack 0.141 ns | | 0, 0 ns | met |
 
-At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.244 mV/fC. The
-gains at 1, 10 and 60 fC use the window from 2.834 (1 fC, slow_cold) to 3.771 mV/fC (60 fC,
-fast_cold). The peaking time uses the window from 1.697 us (mismatch sample 9 at tt) to
-1.871 us (1 fC, fast_cold, 10 pF) at the four corners, and to 1.905 us (1 fC) at ff, 1.98 V,
-85 C, where a DAC step is 3% of the current at code 17. The rest of the spread is the
+At tt the search ends at code 25 and the 10 fC pulse peaks at 1.791 us with 3.249 mV/fC. The
+gains at 1, 10 and 60 fC use the window from 2.959 (1 fC, slow_cold, 10 pF) to 3.566 mV/fC
+(60 fC, ff, 1.98 V, 85 C), since Ca is a vpp capacitor that moves more than the MIM Cf and Cb
+at the cap corners, so that k follows Cf. The peaking time uses the window from 1.698 us
+(mismatch sample 9 at tt) to 1.866 us (1 fC, fast_cold, 10 pF) at the four corners, and to
+1.902 us (1 fC) at ff, 1.98 V, 85 C, where a DAC step is 3% of the current at code 17. The rest of the spread is the
 replica's tracking of the ladder over corners and mismatch. The released-channel rows come
 from the `released` bench, which calibrates and then pulses the front end from its DC
 operating point at the code found, with every preset line low and gmin at 1e-15 S, so that
@@ -91,10 +87,9 @@ from the `ota` bench, which still holds vcm at 0.55 V.
 
 | crossing | code | peaking time, 1 / 10 / 60 fC | gain, 1 / 10 / 60 fC | pulses in window | cycles |
 |---|---|---|---|---|---|
-| tt, 1.62 V, 0 C | 24 | 1.777 / 1.774 / 1.780 us | 3.236 / 3.252 / 3.277 mV/fC | 3 of 3 | 64 |
-| ff, 1.98 V, 85 C, low R and C | 17 | 1.905 / 1.899 / 1.853 us | 3.768 / 3.841 / 3.878 mV/fC | 1 of 3 | 64 |
-
-At ff, 1.98 V, 85 C the untrimmed gain is above its window, which stands in `signoff/pending`.
+| tt, 1.62 V, 0 C | 24 | 1.777 / 1.774 / 1.780 us | 3.240 / 3.256 / 3.280 mV/fC | 3 of 3 | 64 |
+| ff, 1.98 V, 85 C, low R and C | 17 | 1.902 / 1.897 / 1.851 us | 3.462 / 3.528 / 3.566 mV/fC | 3 of 3 | 64 |
+| ff, 1.62 V, 85 C, low R and C | 19 | 1.885 / 1.878 / 1.829 us | 3.457 / 3.516 / 3.495 mV/fC | 3 of 3 | 64 |
 
 ### Noise by group
 
@@ -105,23 +100,21 @@ in its run folder and log. At slow_hot (same run, schematic, out against ground)
 |---|---|---|
 | CSA input | 151 | 150 |
 | CSA bias lines and reset | 169 | 100 |
-| bias block, vcm and va | 45 | 50 |
-| DAC, A bias and mirror legs | 77 | 90 |
-| shaper units and capsim | 846 | 500 |
-| total | 880.6 | 540 |
+| bias block, vcm and va | 42 | 50 |
+| DAC, A bias and mirror legs | 73 | 90 |
+| shaper units and capsim | 806 | 500 |
+| total | 841.8 | 540 |
 
-Inside the shaper the capsim gives 391 e-, xf2 344, xterm 335, xin 332, the half node's units
-xda and xdb 259 each, xf1 231, and x8a and x8b 133 each.
+Inside the shaper the capsim gives 373 e-, xf2 327, xterm 319, xin 316, the half node's units
+xda and xdb 247 each, xf1 220, and x8a and x8b 127 each.
 
 ### What changed
 
-The search used to decide its first trial before the replica's bias lines were up, and each
-later trial two cycles after its code step, before MR's gate line had settled. It ended at
-code 32 (1.606 us) at tt, 1.62 V, 0 C and three codes low (1.962 us) at ff, 1.98 V, 85 C. It
-now holds the DAC at full scale through the start, gives the trial of bit b b + 2 cycles
-after its code step, and integrates over four clock periods, with Crep scaled to match. The
-design review's row Q1 and the note on the search's settling give the cause, the attempts
-and the fix.
+At ff, 85 C with low R and C the untrimmed gain was above its window at 1.62 and 1.98 V (up to
+3.878 mV/fC at 60 fC): Cf at its low corner raised X's step by 14%, the ladder's peak at ff
+rose 3.6% from 0 to 85 C, and k did not move, since Ca and Cb were both MIM. Ca is now 37 vpp
+cells against the MIM Cb, so that k falls about 9% at cap low and rises about 6% at cap high.
+The design review's row Q2 and the note on the gain at ff and 85 C give the cause and the fix.
 
 A first build of the rest of the quiet shaper (half units, no half node, a quieter unit, a vpp
 Ca, benches at the bias block's levels) did not close at the slow corners, and its findings are
@@ -138,8 +131,8 @@ The project is judged by `signoff`, a tool that the project needs and that this 
 provides (`signoff help`). Its configuration is `signoff/cocara.toml`, which includes the
 locked limits `signoff/cocara.limits.toml`. A second configuration, `signoff/crossings.toml`,
 runs the main bench at the crossings of the stated supply and temperature that the locked
-corners leave out (tt, 1.62 V, 0 C; ff, 1.98 V, 85 C, low R and C) against the
-specification's peaking-time, calibration and main-function limits. Both include the channel's
+corners leave out (tt, 1.62 V, 0 C; ff, 1.98 V, 85 C and ff, 1.62 V, 85 C, both with low R and
+C) against the specification's peaking-time, calibration, gain and main-function limits. Both include the channel's
 cells and main bench from `signoff/channel.part.toml`, which is not a configuration. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -169,9 +162,9 @@ are longer than the 3 minutes that a bench should take on one thread. Inl and mo
 several decks one after another. Since then the replica bench takes its taps from two bias
 blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7df20). The released bench,
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
-the machine (`signoff sim`, commit 616b69b). The whole spec group of commit 444f636 took
-19.1 min, and `signoff run signoff/crossings.toml` of the same commit, its two main runs side
-by side, 4.0 min, the two sharing the machine. On a second machine of the same kind, `.ci/run`
+the machine (`signoff sim`, commit 616b69b). The whole spec group of commit aab57fa took
+20.9 min, and `signoff run signoff/crossings.toml` of the same commit, its three main runs side
+by side, 5.2 min, the two sharing the machine. On a second machine of the same kind, `.ci/run`
 on a clean clone of commit d5eccff with an empty HOME took 38.5 min with the machine to itself
 (the spec group 27.0 min, the planted faults 8.0 min, the crossings 6.2 min beside the spec
 group), with the same verdicts and the same figures, over the 30 minutes that CI aims at.

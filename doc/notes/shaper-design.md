@@ -27,8 +27,10 @@ ib is the gate line of the shaper's diode. `gain` keeps its vcm port but no long
 
 - Bias: the diode and every leg are one `pfet_01v8_lvt` 12/20 um device, so each of the eleven
   OTAs runs at itune. The replica must use the same device for its diode and its leg.
-- Coupling: Ca = 0.40 pF and Cb = 0.98 pF MIM. With 0.05 pF of parasitics at A, k = 0.28 and
-  X sees 0.29 pF.
+- Coupling: Ca = 0.40 pF from 37 vpp cells (04p4x04p6 m1m2m3 shieldl1), shield on A, and
+  Cb = 0.88 pF MIM. With the shield's 68 fF and 0.05 pF of parasitics at A, k = 0.28 and X
+  sees 0.28 pF. The vpp cell moves more than MIM at the cap corners, so k follows Cf (see the
+  note on the gain at ff and 85 C).
 - Bias of A: 13 `pfet_01v8_lvt` 1/1 um in series from va, wells on A, whose gate rides on A
   through an 8 um MIM square. The preset ties the gate to 14 parallel diodes one VSG below va
   through an NMOS switch in an isolated p-well on that level, which holds the gate there after
