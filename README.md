@@ -32,7 +32,13 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
 from `signoff run signoff/cocara.toml --only spec` of commit aab57fa, and those at the crossings
-from `signoff run signoff/crossings.toml` of the same commit.
+from `signoff run signoff/crossings.toml` of the same commit. The whole `.ci/run` on a clean
+clone of commit d8adeae with an empty HOME gave the same figures for both configurations: 75
+tests passed, the lock compared equal, the three planted faults failed their rows, the
+channel's verdict was SIGNOFF OPEN with every failed row in `signoff/pending`, and the
+crossings' verdict was SIGNOFF PASS. That `.ci/run` took 30.5 min with the machine to itself
+(the spec group 23.6 min and the planted faults 6.6 min, with the crossings, 6.3 min, beside
+the spec group), just over the 30 minutes that CI aims at.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
@@ -164,10 +170,7 @@ blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
 the machine (`signoff sim`, commit 616b69b). The whole spec group of commit aab57fa took
 20.9 min, and `signoff run signoff/crossings.toml` of the same commit, its three main runs side
-by side, 5.2 min, the two sharing the machine. On a second machine of the same kind, `.ci/run`
-on a clean clone of commit d5eccff with an empty HOME took 38.5 min with the machine to itself
-(the spec group 27.0 min, the planted faults 8.0 min, the crossings 6.2 min beside the spec
-group), with the same verdicts and the same figures, over the 30 minutes that CI aims at.
+by side, 5.2 min, the two sharing the machine. The `.ci/run` of commit d8adeae took 30.5 min (see Results).
 
 ## Documents
 
