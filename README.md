@@ -82,8 +82,8 @@ gains at 1, 10 and 60 fC use the window from 2.959 (1 fC, slow_cold, 10 pF) to 3
 (60 fC, ff, 1.98 V, 85 C), since Ca is a vpp capacitor that moves more than the MIM Cf and Cb
 at the cap corners, so that k follows Cf. The peaking time uses the window from 1.698 us
 (mismatch sample 9 at tt) to 1.866 us (1 fC, fast_cold, 10 pF) at the four corners, and to
-1.902 us (1 fC) at ff, 1.98 V, 85 C, where a DAC step is 3% of the current at code 17. The rest of the spread is the
-replica's tracking of the ladder over corners and mismatch. The released-channel rows come
+1.902 us (1 fC) at ff, 1.98 V, 85 C, where a DAC step is 3% of the current at code 17. The
+rest of the spread is the replica's tracking of the ladder over corners and mismatch. The released-channel rows come
 from the `released` bench, which calibrates and then pulses the front end from its DC
 operating point at the code found, with every preset line low and gmin at 1e-15 S, so that
 the devices' own leakage sets the nodes that the preset leaves behind. The unit OTA rows come
@@ -138,8 +138,8 @@ provides (`signoff help`). Its configuration is `signoff/cocara.toml`, which inc
 locked limits `signoff/cocara.limits.toml`. A second configuration, `signoff/crossings.toml`,
 runs the main bench at the crossings of the stated supply and temperature that the locked
 corners leave out (tt, 1.62 V, 0 C; ff, 1.98 V, 85 C and ff, 1.62 V, 85 C, both with low R and
-C) against the specification's peaking-time, calibration, gain and main-function limits. Both include the channel's
-cells and main bench from `signoff/channel.part.toml`, which is not a configuration. Only a run whose last line is SIGNOFF PASS is
+C) against the specification's peaking-time, calibration, gain and main-function limits. Both
+include the channel's cells and main bench from `signoff/channel.part.toml`, which is not a configuration. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Building and testing
@@ -170,7 +170,8 @@ blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
 the machine (`signoff sim`, commit 616b69b). The whole spec group of commit aab57fa took
 20.9 min, and `signoff run signoff/crossings.toml` of the same commit, its three main runs side
-by side, 5.2 min, the two sharing the machine. The `.ci/run` of commit d8adeae took 30.5 min (see Results).
+by side, 5.2 min, the two sharing the machine. The `.ci/run` of commit d8adeae took 30.5 min
+(see Results).
 
 ## Documents
 
