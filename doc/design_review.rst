@@ -1,17 +1,18 @@
 Design review
 =============
 
-The design review of the plan gave the cases R1 to R9, m1 and m2, and a second
-reading of the plan gave S1 and S2. Each was shown with numbers for the plan. The C
-rows were found in the first channel runs. The N rows came from per-device noise runs,
-block-by-block mismatch runs and a reading of the first channel, and the V rows from a
-review of the revised plan. Their fixes were built block by block in the merge commit
-bdfea93. Rows C5 to C11 are the faults that the merged channel showed once it ran, and
-their fixes. The M rows came from a review of the merged channel, with per-device noise runs
-and an ideal model of its ladder. Rows Q1 and Q2 came from main bench runs at crossings of the stated
-supply and temperature. The table keeps the failing case, how severe
-it was, what was changed, and which bench or run now covers it. Where a case is not
-closed, its row in ``signoff/pending`` gives the figure and the reason.
+The design review of the plan gave the cases R1 to R9, m1 and m2, and a second reading of
+the plan gave S1 and S2. Each was shown with numbers for the plan. The C rows were found in
+the first channel runs. The N rows came from per-device noise runs, block-by-block mismatch
+runs and a reading of the first channel, and the V rows from a review of the revised plan.
+Their fixes were built block by block in the merge commit bdfea93. Rows C5 to C11 are the
+faults that the merged channel showed once it ran, and their fixes. The M rows came from a
+review of the merged channel, with per-device noise runs and an ideal model of its ladder.
+Rows Q1 and Q2 came from main bench runs at crossings of the stated supply and temperature,
+and row U1 from a DC sweep of the CSA against leakage and from the held code. The table
+keeps the failing case, how severe it was, what was changed, and which bench or run now
+covers it. Where a case is not closed, its row in ``signoff/pending`` gives the figure and
+the reason.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +333,8 @@ closed, its row in ``signoff/pending`` gives the figure and the reason.
      - blocks gain
      - Ca of 37 vpp cells against MIM Cb.
      - ``main`` in ``signoff/crossings.toml``
+   * - U1. From about 50 pA of strip leakage X sits at vdd (tt); the held
+       code does not follow temperature.
+     - limits use
+     - Rated without leakage; rst_n recalibrates. The README says both.
+     - none; a recalibration with VDD up is not run

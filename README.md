@@ -5,13 +5,19 @@ Cocara is one charge-sensitive readout channel for an X-ray silicon-strip chip o
 CR-RC2 shaper built as a leapfrog OTA-C ladder with a grounded capacitance simulator and a
 gain-of-two output section. At start-up a successive-approximation search trims the bias of
 every shaper transconductor through a 6-bit current DAC, against a replica gm-C integrator and
-a StrongARM comparator, so that the channel peaks at 1.8 us. The channel reads 2 to 10 pF
-strips, runs from 1.62 to 1.98 V over 0 to 85 C and gives about 3.3 mV/fC.
+a StrongARM comparator, so that the channel peaks at 1.8 us. The code is then held. It does
+not follow later changes of temperature or supply, so the channel is calibrated again, by
+pulsing rst_n low, once the temperature has moved. The channel reads 2 to 10 pF strips, runs
+from 1.62 to 1.98 V over 0 to 85 C and gives about 3.3 mV/fC. It is rated without detector
+leakage current. A strip that leaks 100 pA drives the CSA's output to its rail, and the
+channel fails.
 
 The search needs this start, which the main bench applies: VDD ramps from 0 to its level in
 2 us, and rst_n is held low until 2 us after VDD is at its level (4 us from the start of the
 ramp) or longer. A faster ramp still needs rst_n held 4 us from its start. The search then
-takes 64 cycles of the 2 MHz clock.
+takes 64 cycles of the 2 MHz clock. Only this calibration at power-up is simulated; a second
+one, with VDD already up, is not run. The leakage figure above comes from a DC sweep of the
+CSA on the schematic at tt, given in the CSA's design note.
 
 ```
  in --+--[csa]-- X --Ca-- A --[leapfrog ladder: gm_in, gm_term, C1 | out node | capsim]--[gm8/gm9]-- out

@@ -10,7 +10,7 @@ PMOS reset of about 1 GOhm.
 | port | direction | at tt, 1.8 V |
 |---|---|---|
 | in | detector node | baseline 0.44 V (0.37 to 0.49 V over corners and crossings) |
-| out | X, to the shaper coupling capacitor | baseline equal to in, plus leakage times 1.1 GOhm |
+| out | X, to the shaper coupling capacitor | baseline equal to in, plus a small leakage times 1.2 to 1.4 GOhm (up to 10 pA); 100 pA drives it to the rail (see Leakage) |
 | ib | 2 uA sourced into the csa by `bias` | NMOS diode inside |
 | irst | 100 nA sourced into the csa by `bias` | NMOS diode inside, ten 10 nA units |
 | rst | preset, active high, full swing | closes 12 MOhm across Cf and shorts the bias filters |
@@ -73,3 +73,19 @@ and fast_cold.
 The supply rejection comes from a scratch AC deck (`csa-supply-rejection.md`) and the ramp
 from a scratch 1.5 ms transient after 60 fC, measured between 100 and 300 us. Noise is in
 `csa-bias-noise.md`.
+
+## Leakage
+
+The channel is rated without detector leakage. The reset returns a current drawn from `in`
+only up to a few tens of pA: beyond that X runs to vdd, `in` falls below vss and the loop
+is lost. A scratch DC sweep, not committed, of the `csa` bench's circuit at tt (bias and CSA
+as at commit 7fb9079, X loaded by the shaper's Ca and Cb), with a DC current drawn from `in`
+in place of the pulse and of the 100 GOhm detector, gave X above `in`:
+
+| leakage | 5 pA | 10 pA | 20 pA | 30 pA | 40 pA | 50 pA and more (100 pA too) |
+|---|---|---|---|---|---|---|
+| X - in | 6.2 mV | 13.9 mV | 37.7 mV | 146 mV | 893 mV | X at 1.78 V, in at -0.08 V or lower |
+
+The other corners were not swept. The return ramp after 60 fC in the table above, 0.46 to
+0.60 V/ms, is about 38 to 49 pA on Cf's nominal 81.9 fF: the reset's largest current, seen
+in the transient.
