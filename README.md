@@ -16,8 +16,8 @@ The search needs this start, which the main bench applies: VDD ramps from 0 to i
 2 us, and rst_n is held low until 2 us after VDD is at its level (4 us from the start of the
 ramp) or longer. A faster ramp still needs rst_n held 4 us from its start. The search then
 takes 64 cycles of the 2 MHz clock. Only this calibration at power-up is simulated; a second
-one, with VDD already up, is not run. The leakage figure above comes from a DC sweep of the
-CSA on the schematic at tt, given in the CSA's design note.
+one, with VDD already up, is not run. The leakage figure above comes from a scratch DC sweep,
+not committed, of the CSA on the schematic at tt, given in the CSA's design note.
 
 ```
  in --+--[csa]-- X --Ca-- A --[leapfrog ladder: gm_in, gm_term, C1 | out node | capsim]--[gm8/gm9]-- out
@@ -39,12 +39,13 @@ every digital line passes through a `sky130_fd_sc_hd__buf_2` at transistor level
 Every figure below comes from the schematic (no block is drawn yet). The channel's figures come
 from `signoff run signoff/cocara.toml --only spec` of commit aab57fa, and those at the crossings
 from `signoff run signoff/crossings.toml` of the same commit. The whole `.ci/run` on a clean
-clone of commit d8adeae with an empty HOME gave the same figures for both configurations: 75
+clone of commit b0c49ce with an empty HOME gave the same figures for both configurations: 75
 tests passed, the lock compared equal, the three planted faults failed their rows, the
 channel's verdict was SIGNOFF OPEN with every failed row in `signoff/pending`, and the
-crossings' verdict was SIGNOFF PASS. That `.ci/run` took 30.5 min with the machine to itself
-(the spec group 23.6 min and the planted faults 6.6 min, with the crossings, 6.3 min, beside
-the spec group), just over the 30 minutes that CI aims at.
+crossings' verdict was SIGNOFF PASS. That `.ci/run` took 26.8 min with the machine to itself
+(the spec group 20.2 min and the planted faults 6.3 min, with the crossings, 5.1 min, beside
+the spec group), within the 30 minutes that CI aims at; the `.ci/run` of commit d8adeae, on
+the same circuit, had taken 30.5 min.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
@@ -176,7 +177,7 @@ blocks and DACs and runs in about 25 s at each corner (`signoff sim`, commit 3c7
 one calibration and one transient, took 2.4 to 2.6 min at tt and slow_hot with two runs sharing
 the machine (`signoff sim`, commit 616b69b). The whole spec group of commit aab57fa took
 20.9 min, and `signoff run signoff/crossings.toml` of the same commit, its three main runs side
-by side, 5.2 min, the two sharing the machine. The `.ci/run` of commit d8adeae took 30.5 min
+by side, 5.2 min, the two sharing the machine. The `.ci/run` of commit b0c49ce took 26.8 min
 (see Results).
 
 ## Documents
