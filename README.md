@@ -42,10 +42,10 @@ from `signoff run signoff/crossings.toml` of the same commit. The whole `.ci/run
 clone of commit b0c49ce with an empty HOME gave the same figures for both configurations: 75
 tests passed, the lock compared equal, the three planted faults failed their rows, the
 channel's verdict was SIGNOFF OPEN with every failed row in `signoff/pending`, and the
-crossings' verdict was SIGNOFF PASS. That `.ci/run` took 26.8 min with the machine to itself
-(the spec group 20.2 min and the planted faults 6.3 min, with the crossings, 5.1 min, beside
-the spec group), within the 30 minutes that CI aims at; the `.ci/run` of commit d8adeae, on
-the same circuit, had taken 30.5 min.
+crossings' verdict was SIGNOFF PASS. That `.ci/run` took 26.8 min with no other run of ours
+beside it (the spec group 20.2 min and the planted faults 6.3 min, with the crossings, 5.1 min,
+beside the spec group), within the 30 minutes that CI aims at; the `.ci/run` of commit
+d8adeae, on the same circuit, had taken 30.5 min.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
 stopped, since ngspice has no periodic noise analysis.
