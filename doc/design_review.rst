@@ -333,8 +333,8 @@ the reason.
      - blocks gain
      - Ca of 37 vpp cells against MIM Cb.
      - ``main`` in ``signoff/crossings.toml``
-   * - U1. From about 50 pA of strip leakage X sits at vdd (tt); the held
-       code does not follow temperature.
+   * - U1. From 50 pA of strip leakage X sits at vdd (tt). The held code
+       does not follow temperature.
      - limits use
-     - Rated without leakage; rst_n recalibrates. The README says both.
-     - none; a recalibration with VDD up is not run
+     - The README rates it without leakage, with rst_n to recalibrate.
+     - None. A recalibration with VDD up is not run.

@@ -15,7 +15,7 @@ channel fails.
 The search needs this start, which the main bench applies: VDD ramps from 0 to its level in
 2 us, and rst_n is held low until 2 us after VDD is at its level (4 us from the start of the
 ramp) or longer. A faster ramp still needs rst_n held 4 us from its start. The search then
-takes 64 cycles of the 2 MHz clock. Only this calibration at power-up is simulated; a second
+takes 64 cycles of the 2 MHz clock. Only this calibration at power-up is simulated. A second
 one, with VDD already up, is not run. The leakage figure above comes from a scratch DC sweep,
 not committed, of the CSA on the schematic at tt, given in the CSA's design note.
 
@@ -44,7 +44,7 @@ tests passed, the lock compared equal, the three planted faults failed their row
 channel's verdict was SIGNOFF OPEN with every failed row in `signoff/pending`, and the
 crossings' verdict was SIGNOFF PASS. That `.ci/run` took 26.8 min with no other run of ours
 beside it (the spec group 20.2 min and the planted faults 6.3 min, with the crossings, 5.1 min,
-beside the spec group), within the 30 minutes that CI aims at; the `.ci/run` of commit
+beside the spec group), within the 30 minutes that CI aims at. The `.ci/run` of commit
 d8adeae, on the same circuit, had taken 30.5 min.
 Where a row is judged at several corners, the worst value and its corner are given, with the
 spread. ENC is an estimate from `.noise` with the DAC held at its calibrated code and the clock
@@ -90,11 +90,11 @@ gains at 1, 10 and 60 fC use the window from 2.959 (1 fC, slow_cold, 10 pF) to 3
 at the cap corners, so that k follows Cf. The peaking time uses the window from 1.698 us
 (mismatch sample 9 at tt) to 1.866 us (1 fC, fast_cold, 10 pF) at the four corners, and to
 1.902 us (1 fC) at ff, 1.98 V, 85 C, where a DAC step is 3% of the current at code 17. The
-rest of the spread is the replica's tracking of the ladder over corners and mismatch. The released-channel rows come
-from the `released` bench, which calibrates and then pulses the front end from its DC
-operating point at the code found, with every preset line low and gmin at 1e-15 S, so that
-the devices' own leakage sets the nodes that the preset leaves behind. The unit OTA rows come
-from the `ota` bench, which still holds vcm at 0.55 V.
+rest of the spread is the replica's tracking of the ladder over corners and mismatch. The
+released-channel rows come from the `released` bench, which calibrates and then pulses the
+front end from its DC operating point at the code found, with every preset line low and gmin
+at 1e-15 S, so that the devices' own leakage sets the nodes that the preset leaves behind.
+The unit OTA rows come from the `ota` bench, which still holds vcm at 0.55 V.
 
 ### Crossings
 
@@ -146,8 +146,9 @@ locked limits `signoff/cocara.limits.toml`. A second configuration, `signoff/cro
 runs the main bench at the crossings of the stated supply and temperature that the locked
 corners leave out (tt, 1.62 V, 0 C; ff, 1.98 V, 85 C and ff, 1.62 V, 85 C, both with low R and
 C) against the specification's peaking-time, calibration, gain and main-function limits. Both
-include the channel's cells and main bench from `signoff/channel.part.toml`, which is not a configuration. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+include the channel's cells and main bench from `signoff/channel.part.toml`, which is not a
+configuration. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`.
 
 ## Building and testing
 

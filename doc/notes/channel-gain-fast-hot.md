@@ -48,10 +48,10 @@ which also saved A:
 
 ## Fix
 
-Attempt 1, commit aab57fa. Signoff runs of the spec group and of `signoff/crossings.toml` of
-that commit, schematic: the gains at 1, 10 and 60 fC run from 2.959 mV/fC (1 fC, slow_cold, 10 pF) to 3.566
-(60 fC, ff, 1.98 V, 85 C), 5.5% inside the lower edge and 6.0% inside the upper one. Every row
-that was met before is still met.
+Attempt 1, commit aab57fa. In the signoff runs of the spec group and of
+`signoff/crossings.toml` of that commit (schematic) the gains at 1, 10 and 60 fC run from
+2.959 mV/fC (1 fC, slow_cold, 10 pF) to 3.566 (60 fC, ff, 1.98 V, 85 C), 5.5% inside the
+lower edge and 6.0% inside the upper one. Every row that was met before is still met.
 
 The compensation rests on the kit's corner files, which move MIM and vpp together. In the kit's
 statistical model MIM's area term varies on its own (2.7% sigma), and with the two apart at

@@ -77,8 +77,8 @@ from a scratch 1.5 ms transient after 60 fC, measured between 100 and 300 us. No
 ## Leakage
 
 The channel is rated without detector leakage. The reset returns a current drawn from `in`
-only up to a few tens of pA: beyond that X runs to vdd, `in` falls below vss and the loop
-is lost. A scratch DC sweep, not committed, of the `csa` bench's circuit at tt (bias and CSA
+only up to a few tens of pA. Beyond that X runs to vdd, `in` falls below vss and the loop is
+lost. A scratch DC sweep, not committed, of the `csa` bench's circuit at tt (bias and CSA
 as at commit 7fb9079, X loaded by the shaper's Ca and Cb), with a DC current drawn from `in`
 in place of the pulse and of the 100 GOhm detector, gave X above `in`:
 
